@@ -1,0 +1,34 @@
+Gain at 500 kHz from a transient tone, output sampled at each rising edge of clk
+
+.include benches/harness.spice
+.include build/rtl/sequencer_ready.ic
+
+* 1.2 Vpp differential at 500 kHz, starting at phase zero with the filter preloaded to its steady state
+vinputp inputp 0 sin(0.9 0.3 500k)
+vinputn inputn 0 sin(0.9 -0.3 500k)
+vpd pd 0 0
+
+* half-differential states from scripts/zdesign.py --preload 500e3 0.6
+.ic v(xdut.xbq1.v1p)={vdd/2 + 0.13568} v(xdut.xbq1.v1n)={vdd/2 - 0.13568}
++ v(xdut.midp)={vdd/2 + 0.16272} v(xdut.midn)={vdd/2 - 0.16272}
++ v(xdut.xbq2.v1p)={vdd/2 - 0.13429} v(xdut.xbq2.v1n)={vdd/2 + 0.13429}
++ v(voutp)={vdd/2 + 0.01117} v(voutn)={vdd/2 - 0.01117}
++ v(xdut.xbq1.g1p)={vdd/2} v(xdut.xbq1.g1n)={vdd/2} v(xdut.xbq1.g2p)={vdd/2} v(xdut.xbq1.g2n)={vdd/2}
++ v(xdut.xbq2.g1p)={vdd/2} v(xdut.xbq2.g1n)={vdd/2} v(xdut.xbq2.g2p)={vdd/2} v(xdut.xbq2.g2n)={vdd/2}
++ v(vcm)={vdd/2}
+
+.save v(clk) v(inputp) v(inputn) v(voutp) v(voutn)
+.tran 0.5n 8u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let clk = v(clk)
+let vinp = v(inputp)
+let vinn = v(inputn)
+let voutp = v(voutp)
+let voutn = v(voutn)
+wrdata response.dat clk vinp vinn voutp voutn
+.endc
+.end

@@ -1,0 +1,37 @@
+THD of a 1.2 Vpp differential 125 kHz tone over two coherent periods, and power in operation
+
+.include benches/harness.spice
+.include build/rtl/sequencer_ready.ic
+
+vinputp inputp 0 sin(0.9 0.3 125k)
+vinputn inputn 0 sin(0.9 -0.3 125k)
+vpd pd 0 0
+
+* half-differential states from scripts/zdesign.py --preload 125e3 0.6
+.ic v(xdut.xbq1.v1p)={vdd/2 + 0.08023} v(xdut.xbq1.v1n)={vdd/2 - 0.08023}
++ v(xdut.midp)={vdd/2 + 0.12854} v(xdut.midn)={vdd/2 - 0.12854}
++ v(xdut.xbq2.v1p)={vdd/2 - 0.06991} v(xdut.xbq2.v1n)={vdd/2 + 0.06991}
++ v(voutp)={vdd/2 - 0.18638} v(voutn)={vdd/2 + 0.18638}
++ v(xdut.xbq1.g1p)={vdd/2} v(xdut.xbq1.g1n)={vdd/2} v(xdut.xbq1.g2p)={vdd/2} v(xdut.xbq1.g2n)={vdd/2}
++ v(xdut.xbq2.g1p)={vdd/2} v(xdut.xbq2.g1n)={vdd/2} v(xdut.xbq2.g2p)={vdd/2} v(xdut.xbq2.g2n)={vdd/2}
++ v(vcm)={vdd/2}
+
+.save v(clk) v(voutp) v(voutn) i(vdda) i(vddd)
+.tran 0.5n 23u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let clk = v(clk)
+let voutp = v(voutp)
+let voutn = v(voutn)
+wrdata thd.dat clk voutp voutn
+
+* supply power over the fitted record
+let supply = -(vdd*i(vdda) + vddd*i(vddd))
+meas tran supply_avg avg supply from=7u to=23u
+let power_mw = supply_avg*1000
+echo "power_mw = $&power_mw"
+.endc
+.end

@@ -1,0 +1,48 @@
+* Q 0.54 section, first: K1 = K2 = 3/23, K3 = 9/9, K4 = 7/9 from scripts/zdesign.py
+
+.subckt biquad1 inp inn outp outn vcm p1 p1b p1a p1ab p2 p2b p2a p2ab rst rstb kill killb
++ vbn vbp vbcn vbcp vdda vss
+xcore inp inn outp outn vcm p1 p1b p1a p1ab p2 p2b p2a p2ab rst rstb kill killb vbn vbp vbcn vbcp vdda vss
++ t12p t12n b1p b1n b2p b2n g1p g1n v1p v1n t34p t34n b3p b3n b4p b4n g2p g2n
++ bqcore ws12=2 ws3=4 ws4=4 wt12=4 wt34=8 wreset=2
+
+* K1 and K2 share one count of units, so DC gain is a matched ratio of one
+xk1p t12p b1p cu3
+xk2p t12p b2p cu3
+xk1n t12n b1n cu3
+xk2n t12n b2n cu3
+
+* first integrator, scaled to 0.78 of the output's peak
+xcap g1p v1p cu23
+xcan g1n v1n cu23
+
+* second integrator
+xk3p t34p b3p cu9
+xk4p t34p b4p cu7
+xcbp g2p outp cu9
+xk3n t34n b3n cu9
+xk4n t34n b4n cu7
+xcbn g2n outn cu9
+
+* wire estimates: 6 fF of bottom plate to substrate and 2 fF of top-plate wiring a unit
+cwb1p b1p vss 18f
+cwb2p b2p vss 18f
+cwt12p t12p vss 12f
+cwg1p g1p vss 46f
+cwv1p v1p vss 138f
+cwb3p b3p vss 54f
+cwb4p b4p vss 42f
+cwt34p t34p vss 32f
+cwg2p g2p vss 18f
+cwoutp outp vss 54f
+cwb1n b1n vss 18f
+cwb2n b2n vss 18f
+cwt12n t12n vss 12f
+cwg1n g1n vss 46f
+cwv1n v1n vss 138f
+cwb3n b3n vss 54f
+cwb4n b4n vss 42f
+cwt34n t34n vss 32f
+cwg2n g2n vss 18f
+cwoutn outn vss 54f
+.ends

@@ -1,0 +1,48 @@
+* Q 1.31 section, second: K1 = K2 = 4/17, K3 = 12/26, K4 = 7/26 from scripts/zdesign.py
+
+.subckt biquad2 inp inn outp outn vcm p1 p1b p1a p1ab p2 p2b p2a p2ab rst rstb kill killb
++ vbn vbp vbcn vbcp vdda vss
+xcore inp inn outp outn vcm p1 p1b p1a p1ab p2 p2b p2a p2ab rst rstb kill killb vbn vbp vbcn vbcp vdda vss
++ t12p t12n b1p b1n b2p b2n g1p g1n v1p v1n t34p t34n b3p b3n b4p b4n g2p g2n
++ bqcore ws12=2 ws3=4 ws4=4 wt12=4 wt34=8 wreset=2
+
+* K1 and K2 share one count of units, so DC gain is a matched ratio of one
+xk1p t12p b1p cu4
+xk2p t12p b2p cu4
+xk1n t12n b1n cu4
+xk2n t12n b2n cu4
+
+* first integrator, scaled to 0.79 of the output's peak
+xcap g1p v1p cu17
+xcan g1n v1n cu17
+
+* second integrator
+xk3p t34p b3p cu12
+xk4p t34p b4p cu7
+xcbp g2p outp cu26
+xk3n t34n b3n cu12
+xk4n t34n b4n cu7
+xcbn g2n outn cu26
+
+* wire estimates: 6 fF of bottom plate to substrate and 2 fF of top-plate wiring a unit
+cwb1p b1p vss 24f
+cwb2p b2p vss 24f
+cwt12p t12p vss 16f
+cwg1p g1p vss 34f
+cwv1p v1p vss 102f
+cwb3p b3p vss 72f
+cwb4p b4p vss 42f
+cwt34p t34p vss 38f
+cwg2p g2p vss 52f
+cwoutp outp vss 156f
+cwb1n b1n vss 24f
+cwb2n b2n vss 24f
+cwt12n t12n vss 16f
+cwg1n g1n vss 34f
+cwv1n v1n vss 102f
+cwb3n b3n vss 72f
+cwb4n b4n vss 42f
+cwt34n t34n vss 38f
+cwg2n g2n vss 52f
+cwoutn outn vss 156f
+.ends

@@ -25,91 +25,116 @@ xseq clkg 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xkill pda 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xkillb pdab 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* integrator reset switches
-xrst0 mid mid rsta rstab 0 vdda tgate
-xrst1 mid mid rsta rstab 0 vdda tgate
-xrst2 mid mid rsta rstab 0 vdda tgate
-xrst3 mid mid rsta rstab 0 vdda tgate
-xrst4 mid mid rsta rstab 0 vdda tgate
-xrst5 mid mid rsta rstab 0 vdda tgate
-xrst6 mid mid rsta rstab 0 vdda tgate
-xrst7 mid mid rsta rstab 0 vdda tgate
+* Phase loads as in the two biquads: every transmission gate that each phase
+* drives, at its own size, and the CMFB switches of the four OTAs.
 
-* signal and CMFB switches
-xs1_0 mid mid p1 p1b 0 vdda tgate
-xs1_1 mid mid p1 p1b 0 vdda tgate
-xs1_2 mid mid p1 p1b 0 vdda tgate
-xs1_3 mid mid p1 p1b 0 vdda tgate
-xs1_4 mid mid p1 p1b 0 vdda tgate
-xs1_5 mid mid p1 p1b 0 vdda tgate
-xs1_6 mid mid p1 p1b 0 vdda tgate
-xs1_7 mid mid p1 p1b 0 vdda tgate
-xs1_8 mid mid p1 p1b 0 vdda tgate
-xs1_9 mid mid p1 p1b 0 vdda tgate
-xs1_10 mid mid p1 p1b 0 vdda tgate
-xs1_11 mid mid p1 p1b 0 vdda tgate
-xs1_12 mid mid p1 p1b 0 vdda tgate
-xs1_13 mid mid p1 p1b 0 vdda tgate
-xs1_14 mid mid p1 p1b 0 vdda tgate
-xs1_15 mid mid p1 p1b 0 vdda tgate
-xs1_16 mid mid p1 p1b 0 vdda tgate
-xs1_17 mid mid p1 p1b 0 vdda tgate
-xs1_18 mid mid p1 p1b 0 vdda tgate
-xs1_19 mid mid p1 p1b 0 vdda tgate
-xs1_20 mid mid p1 p1b 0 vdda tgate
-xs1_21 mid mid p1 p1b 0 vdda tgate
-xs1_22 mid mid p1 p1b 0 vdda tgate
-xs1_23 mid mid p1 p1b 0 vdda tgate
-xa1_0 mid mid p1a p1ab 0 vdda tgate
-xa1_1 mid mid p1a p1ab 0 vdda tgate
-xa1_2 mid mid p1a p1ab 0 vdda tgate
-xa1_3 mid mid p1a p1ab 0 vdda tgate
-xa1_4 mid mid p1a p1ab 0 vdda tgate
-xa1_5 mid mid p1a p1ab 0 vdda tgate
-xa1_6 mid mid p1a p1ab 0 vdda tgate
-xa1_7 mid mid p1a p1ab 0 vdda tgate
-xs2_0 mid mid p2 p2b 0 vdda tgate
-xs2_1 mid mid p2 p2b 0 vdda tgate
-xs2_2 mid mid p2 p2b 0 vdda tgate
-xs2_3 mid mid p2 p2b 0 vdda tgate
-xs2_4 mid mid p2 p2b 0 vdda tgate
-xs2_5 mid mid p2 p2b 0 vdda tgate
-xs2_6 mid mid p2 p2b 0 vdda tgate
-xs2_7 mid mid p2 p2b 0 vdda tgate
-xs2_8 mid mid p2 p2b 0 vdda tgate
-xs2_9 mid mid p2 p2b 0 vdda tgate
-xs2_10 mid mid p2 p2b 0 vdda tgate
-xs2_11 mid mid p2 p2b 0 vdda tgate
-xs2_12 mid mid p2 p2b 0 vdda tgate
-xs2_13 mid mid p2 p2b 0 vdda tgate
-xs2_14 mid mid p2 p2b 0 vdda tgate
-xs2_15 mid mid p2 p2b 0 vdda tgate
-xs2_16 mid mid p2 p2b 0 vdda tgate
-xs2_17 mid mid p2 p2b 0 vdda tgate
-xs2_18 mid mid p2 p2b 0 vdda tgate
-xs2_19 mid mid p2 p2b 0 vdda tgate
-xs2_20 mid mid p2 p2b 0 vdda tgate
-xs2_21 mid mid p2 p2b 0 vdda tgate
-xs2_22 mid mid p2 p2b 0 vdda tgate
-xs2_23 mid mid p2 p2b 0 vdda tgate
-xa2_0 mid mid p2a p2ab 0 vdda tgate
-xa2_1 mid mid p2a p2ab 0 vdda tgate
-xa2_2 mid mid p2a p2ab 0 vdda tgate
-xa2_3 mid mid p2a p2ab 0 vdda tgate
-xa2_4 mid mid p2a p2ab 0 vdda tgate
-xa2_5 mid mid p2a p2ab 0 vdda tgate
-xa2_6 mid mid p2a p2ab 0 vdda tgate
-xa2_7 mid mid p2a p2ab 0 vdda tgate
+* integrator reset
+xrst0 mid mid rsta rstab 0 vdda tgate wn=2 wp=7.2
+xrst1 mid mid rsta rstab 0 vdda tgate wn=2 wp=7.2
+xrst2 mid mid rsta rstab 0 vdda tgate wn=2 wp=7.2
+xrst3 mid mid rsta rstab 0 vdda tgate wn=2 wp=7.2
+xrst4 mid mid rsta rstab 0 vdda tgate wn=2 wp=7.2
+xrst5 mid mid rsta rstab 0 vdda tgate wn=2 wp=7.2
+xrst6 mid mid rsta rstab 0 vdda tgate wn=2 wp=7.2
+xrst7 mid mid rsta rstab 0 vdda tgate wn=2 wp=7.2
+
+* bottom-plate resets on p1
+xs1_0 mid mid p1 p1b 0 vdda tgate wn=4 wp=14.4
+xs1_1 mid mid p1 p1b 0 vdda tgate wn=4 wp=14.4
+xs1_2 mid mid p1 p1b 0 vdda tgate wn=4 wp=14.4
+xs1_3 mid mid p1 p1b 0 vdda tgate wn=4 wp=14.4
+xs1_4 mid mid p1 p1b 0 vdda tgate wn=10 wp=36
+xs1_5 mid mid p1 p1b 0 vdda tgate wn=10 wp=36
+xs1_6 mid mid p1 p1b 0 vdda tgate wn=8 wp=28.8
+xs1_7 mid mid p1 p1b 0 vdda tgate wn=8 wp=28.8
+xs1_8 mid mid p1 p1b 0 vdda tgate wn=5 wp=18
+xs1_9 mid mid p1 p1b 0 vdda tgate wn=5 wp=18
+xs1_10 mid mid p1 p1b 0 vdda tgate wn=5 wp=18
+xs1_11 mid mid p1 p1b 0 vdda tgate wn=5 wp=18
+xs1_12 mid mid p1 p1b 0 vdda tgate wn=12 wp=43.2
+xs1_13 mid mid p1 p1b 0 vdda tgate wn=12 wp=43.2
+xs1_14 mid mid p1 p1b 0 vdda tgate wn=8 wp=28.8
+xs1_15 mid mid p1 p1b 0 vdda tgate wn=8 wp=28.8
+xc1_0 mid mid p1 p1b 0 vdda tgate wn=1 wp=1
+xc1_1 mid mid p1 p1b 0 vdda tgate wn=1 wp=1
+xc1_2 mid mid p1 p1b 0 vdda tgate wn=1 wp=1
+xc1_3 mid mid p1 p1b 0 vdda tgate wn=1 wp=1
+xc1_4 mid mid p1 p1b 0 vdda tgate wn=1 wp=1
+xc1_5 mid mid p1 p1b 0 vdda tgate wn=1 wp=1
+xc1_6 mid mid p1 p1b 0 vdda tgate wn=1 wp=1
+xc1_7 mid mid p1 p1b 0 vdda tgate wn=1 wp=1
+xc1_8 mid mid p1 p1b 0 vdda tgate wn=1 wp=1
+xc1_9 mid mid p1 p1b 0 vdda tgate wn=1 wp=1
+xc1_10 mid mid p1 p1b 0 vdda tgate wn=1 wp=1
+xc1_11 mid mid p1 p1b 0 vdda tgate wn=1 wp=1
+xc1_12 mid mid p1 p1b 0 vdda tgate wn=1 wp=1
+xc1_13 mid mid p1 p1b 0 vdda tgate wn=1 wp=1
+xc1_14 mid mid p1 p1b 0 vdda tgate wn=1 wp=1
+xc1_15 mid mid p1 p1b 0 vdda tgate wn=1 wp=1
+
+* input and output sampling on p2
+xs2_0 mid mid p2 p2b 0 vdda tgate wn=4 wp=14.4
+xs2_1 mid mid p2 p2b 0 vdda tgate wn=4 wp=14.4
+xs2_2 mid mid p2 p2b 0 vdda tgate wn=4 wp=14.4
+xs2_3 mid mid p2 p2b 0 vdda tgate wn=4 wp=14.4
+xs2_4 mid mid p2 p2b 0 vdda tgate wn=10 wp=36
+xs2_5 mid mid p2 p2b 0 vdda tgate wn=10 wp=36
+xs2_6 mid mid p2 p2b 0 vdda tgate wn=8 wp=28.8
+xs2_7 mid mid p2 p2b 0 vdda tgate wn=8 wp=28.8
+xs2_8 mid mid p2 p2b 0 vdda tgate wn=5 wp=18
+xs2_9 mid mid p2 p2b 0 vdda tgate wn=5 wp=18
+xs2_10 mid mid p2 p2b 0 vdda tgate wn=5 wp=18
+xs2_11 mid mid p2 p2b 0 vdda tgate wn=5 wp=18
+xs2_12 mid mid p2 p2b 0 vdda tgate wn=12 wp=43.2
+xs2_13 mid mid p2 p2b 0 vdda tgate wn=12 wp=43.2
+xs2_14 mid mid p2 p2b 0 vdda tgate wn=8 wp=28.8
+xs2_15 mid mid p2 p2b 0 vdda tgate wn=8 wp=28.8
+xc2_0 mid mid p2 p2b 0 vdda tgate wn=1 wp=1
+xc2_1 mid mid p2 p2b 0 vdda tgate wn=1 wp=1
+xc2_2 mid mid p2 p2b 0 vdda tgate wn=1 wp=1
+xc2_3 mid mid p2 p2b 0 vdda tgate wn=1 wp=1
+xc2_4 mid mid p2 p2b 0 vdda tgate wn=1 wp=1
+xc2_5 mid mid p2 p2b 0 vdda tgate wn=1 wp=1
+xc2_6 mid mid p2 p2b 0 vdda tgate wn=1 wp=1
+xc2_7 mid mid p2 p2b 0 vdda tgate wn=1 wp=1
+xc2_8 mid mid p2 p2b 0 vdda tgate wn=1 wp=1
+xc2_9 mid mid p2 p2b 0 vdda tgate wn=1 wp=1
+xc2_10 mid mid p2 p2b 0 vdda tgate wn=1 wp=1
+xc2_11 mid mid p2 p2b 0 vdda tgate wn=1 wp=1
+xc2_12 mid mid p2 p2b 0 vdda tgate wn=1 wp=1
+xc2_13 mid mid p2 p2b 0 vdda tgate wn=1 wp=1
+xc2_14 mid mid p2 p2b 0 vdda tgate wn=1 wp=1
+xc2_15 mid mid p2 p2b 0 vdda tgate wn=1 wp=1
+
+* top plates on p1a
+xs1a_0 mid mid p1a p1ab 0 vdda tgate wn=8 wp=28.8
+xs1a_1 mid mid p1a p1ab 0 vdda tgate wn=8 wp=28.8
+xs1a_2 mid mid p1a p1ab 0 vdda tgate wn=20 wp=72
+xs1a_3 mid mid p1a p1ab 0 vdda tgate wn=20 wp=72
+xs1a_4 mid mid p1a p1ab 0 vdda tgate wn=10 wp=36
+xs1a_5 mid mid p1a p1ab 0 vdda tgate wn=10 wp=36
+xs1a_6 mid mid p1a p1ab 0 vdda tgate wn=24 wp=86.4
+xs1a_7 mid mid p1a p1ab 0 vdda tgate wn=24 wp=86.4
+
+* top plates on p2a
+xs2a_0 mid mid p2a p2ab 0 vdda tgate wn=8 wp=28.8
+xs2a_1 mid mid p2a p2ab 0 vdda tgate wn=8 wp=28.8
+xs2a_2 mid mid p2a p2ab 0 vdda tgate wn=20 wp=72
+xs2a_3 mid mid p2a p2ab 0 vdda tgate wn=20 wp=72
+xs2a_4 mid mid p2a p2ab 0 vdda tgate wn=10 wp=36
+xs2a_5 mid mid p2a p2ab 0 vdda tgate wn=10 wp=36
+xs2a_6 mid mid p2a p2ab 0 vdda tgate wn=24 wp=86.4
+xs2a_7 mid mid p2a p2ab 0 vdda tgate wn=24 wp=86.4
 
 * wire estimates
-cw1 p1 0 200f
-cw1b p1b 0 200f
-cw1a p1a 0 100f
-cw1ab p1ab 0 100f
-cw2 p2 0 200f
-cw2b p2b 0 200f
-cw2a p2a 0 100f
-cw2ab p2ab 0 100f
+cw1 p1 0 60f
+cw1b p1b 0 60f
+cw2 p2 0 60f
+cw2b p2b 0 60f
+cw1a p1a 0 60f
+cw1ab p1ab 0 60f
+cw2a p2a 0 60f
+cw2ab p2ab 0 60f
 
 .tran 0.02n 1700n 0 0.1n
 
@@ -167,7 +192,7 @@ cw2ab p2ab 0 100f
 .meas tran idd_avg avg i(vsupd) from=400n to=800n
 .meas tran idd_ua param='-idd_avg*1e6'
 .meas tran idd_pd_avg avg i(vsupd) from=1000n to=1400n
-.meas tran idd_pd_ua param='-idd_pd_avg*1e6'
+.meas tran idd_pd_ua param='abs(idd_pd_avg)*1e6'
 
 * phases held in power-down, and no p1 runt after the late release
 .meas tran hold_p1 max v(p1) from=850n to=1440n
@@ -181,6 +206,7 @@ cw2ab p2ab 0 100f
 .meas tran pd_phase_max_v param='max(max(hold_p1,hold_p2),max(hold_p1a,hold_p2a))'
 .meas tran pd_inverse_min_v param='min(min(hold_p1b,hold_p2b),min(hold_p1ab,hold_p2ab))'
 .meas tran runt_p1_max_v max v(p1) from=1440n to=1495n
-.meas tran restart_ns when v(p1)='vddd/2' rise=1 td=1440n
+.meas tran restart_at when v(p1)='vddd/2' rise=1 td=1440n
+.meas tran restart_ns param='(restart_at-1449n)*1e9'
 
 .end

@@ -18,23 +18,27 @@ vpd pd 0 0
 + v(xdut.xbq2.g1p)={vdd/2} v(xdut.xbq2.g1n)={vdd/2} v(xdut.xbq2.g2p)={vdd/2} v(xdut.xbq2.g2n)={vdd/2}
 + v(vcm)={vdd/2}
 
-.save v(clk) v(voutp) v(voutn)
-.tran 0.5n 5u
+.save v(clk) v(inputp) v(inputn) v(voutp) v(voutn)
+.tran 0.5n 5u 0 1n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
 let clk = v(clk)
+let vinp = v(inputp)
+let vinn = v(inputn)
 let voutp = v(voutp)
 let voutn = v(voutn)
-wrdata dc_pos.dat clk voutp voutn
+wrdata dc_pos.dat clk vinp vinn voutp voutn
 alterparam vdm=-0.5
 reset
 run
 let clk = v(clk)
+let vinp = v(inputp)
+let vinn = v(inputn)
 let voutp = v(voutp)
 let voutn = v(voutn)
-wrdata dc_neg.dat clk voutp voutn
+wrdata dc_neg.dat clk vinp vinn voutp voutn
 .endc
 .end

@@ -1,4 +1,4 @@
-Gain at 500 kHz from a transient tone, output sampled at each rising edge of clk
+Gain at 500 kHz from a transient tone, output sampled at each falling edge of clk
 
 .include benches/harness.spice
 .include build/rtl/sequencer_ready.ic
@@ -18,7 +18,7 @@ vpd pd 0 0
 + v(vcm)={vdd/2}
 
 .save v(clk) v(inputp) v(inputn) v(voutp) v(voutn)
-.tran 0.5n 8u
+.tran 0.5n 8u 0 1n
 
 .control
 set wr_singlescale

@@ -16,22 +16,24 @@ vpd pd 0 0
 + v(xdut.xbq2.g1p)={vdd/2} v(xdut.xbq2.g1n)={vdd/2} v(xdut.xbq2.g2p)={vdd/2} v(xdut.xbq2.g2n)={vdd/2}
 + v(vcm)={vdd/2}
 
-.save v(clk) v(voutp) v(voutn) i(vdda) i(vddd)
-.tran 0.5n 23u
+.save v(clk) v(inputp) v(inputn) v(voutp) v(voutn) v(vdda) v(vddd) i(vdda) i(vddd)
+.tran 0.5n 23u 0 1n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
 let clk = v(clk)
+let vinp = v(inputp)
+let vinn = v(inputn)
 let voutp = v(voutp)
 let voutn = v(voutn)
-wrdata thd.dat clk voutp voutn
+wrdata thd.dat clk vinp vinn voutp voutn
 
 * supply power over the fitted record
-let supply = -(vdd*i(vdda) + vddd*i(vddd))
-meas tran supply_avg avg supply from=7u to=23u
-let power_mw = supply_avg*1000
+let supply = -(v(vdda)*i(vdda) + v(vddd)*i(vddd))
+meas tran supply_mean avg supply from=7u to=23u
+let power_mw = supply_mean*1000
 echo "power_mw = $&power_mw"
 .endc
 .end

@@ -8,7 +8,7 @@ vinputn inputn 0 {0.9 - 0.25}
 vpd pd 0 pwl(0 {vddd} 0.5u {vddd} 0.501u 0)
 
 .save v(clk) v(pd) v(voutp) v(voutn) v(xdut.rst) v(ready)
-.tran 0.5n 13u
+.tran 0.5n 13u 0 1n
 
 .control
 set wr_singlescale

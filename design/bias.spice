@@ -1,37 +1,42 @@
-* Wide-swing constant-gm bias with start-up
+* pohlowpass wide-swing constant-gm bias
 
 .subckt bias pd pdb vbn vbp vbcn vbcp vdda vss
 
-* PMOS mirror, one unit (25/0.5) a branch
-xp1 a1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xp2 a2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xp3 a3 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* PMOS mirror, one 15 uA unit a branch; L 0.75 as in the OTA's sources
+xp1 a1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=37.5 l=0.75 ad=10.875 as=10.875 pd=75.58 ps=75.58
 xpc1 vbn vbcp a1 vdda sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xp2 a2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=37.5 l=0.75 ad=10.875 as=10.875 pd=75.58 ps=75.58
 xpc2 vbp vbcp a2 vdda sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xpc3 vbcn vbcp a3 vdda sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xp3 vbcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=37.5 l=0.75 ad=10.875 as=10.875 pd=75.58 ps=75.58
 
-* Constant-gm core, 1:4 with the resistor under the wide device
-xnc1 vbn vbcn n1 vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.5 ad=1.8125 as=1.8125 pd=13.08 ps=13.08
-xn1 n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08
-xnc2 vbp vbcn n2 vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.5 ad=1.8125 as=1.8125 pd=13.08 ps=13.08
-xn2a n2 vbn nr vss sky130_fd_pr__nfet_01v8 w=6.25 l=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08
-xn2b n2 vbn nr vss sky130_fd_pr__nfet_01v8 w=6.25 l=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08
-xn2c n2 vbn nr vss sky130_fd_pr__nfet_01v8 w=6.25 l=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08
-xn2d n2 vbn nr vss sky130_fd_pr__nfet_01v8 w=6.25 l=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08
-xr nr vss vss sky130_fd_pr__res_high_po w=1 l=12
+* Constant-gm core, 1:4 with the resistor under the wide side, so gm of a unit is 1/R
+* (about 3.5 kohm). The unit sets the overdrive of every OTA sink, near 0.10 V at tt.
+xnc1 vbn vbcn n1 vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xn1 n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xnc2 vbp vbcn n2 vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xn2a n2 vbn nr vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xn2b n2 vbn nr vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xn2c n2 vbn nr vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xn2d n2 vbn nr vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xr nr vss vss sky130_fd_pr__res_high_po w=1 l=11.8
 
-* Cascode gate levels
-xn5 vbcn vbcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp6 vbcp vbcp vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnc4 vbcp vbcn n4 vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.5 ad=1.8125 as=1.8125 pd=13.08 ps=13.08
-xn4 n4 vbn vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08
+* Cascode gate levels. Both diodes are fed from uncascoded branches, so neither level
+* can hold the core off. Their sizes leave each stacked device about 70 mV above its
+* saturation voltage, which keeps +-0.35 V per side at ff, 125 C, 1.71 V.
+xn5 vbcn vbcn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xp6 vbcp vbcp vdda vdda sky130_fd_pr__pfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4 vbcp vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
-* Start-up
-xs1 st vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Start-up. st stays high until both vbn and vbcn are up; meanwhile it lifts vbn from
+* vdda and pulls vbp down, which leaves no stable state with the core off.
+xs1 st vbn sm vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4 sm vbcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2 st pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs3 vbp st vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3 vdda st vbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs5 vbp st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs6 vbcp st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Power-down
+* power-down pulls
 xd1 vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd2 vbcn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd3 st pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

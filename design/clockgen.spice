@@ -95,9 +95,9 @@ XM2 start2 start2d late2 vddd vss clockgen_nand2 wn=1.5 wp=2
 
 * drivers
 XO1 late1 p1 p1b vddd vss clockgen_driver
-XO1A early1 p1a p1ab vddd vss clockgen_driver wn2=2 wp2=5 vn2=1.5 vp2=4 vn3=5 vp3=12
+XO1A early1 p1a p1ab vddd vss clockgen_driver
 XO2 late2 p2 p2b vddd vss clockgen_driver
-XO2A early2 p2a p2ab vddd vss clockgen_driver wn2=2 wp2=5 vn2=1.5 vp2=4 vn3=5 vp3=12
+XO2A early2 p2a p2ab vddd vss clockgen_driver
 
 * Non-overlap. Each side waits until the other's late phase is low and its inverse high,
 * as seen at the driver outputs, then a slow buffer adds the margin.

@@ -1,0 +1,129 @@
+"""Readers and helpers shared by the post-processing scripts."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def run_directory():
+    directory = os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(directory)
+
+
+def read_data(path, columns, minimum_rows=2):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) as numpy arrays."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror or error}") from error
+
+    rows = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path}: empty")
+    names = rows[0][1]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column name in {names}")
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} (has {' '.join(names)})")
+
+    values = []
+    for number, fields in rows[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: value not finite")
+        values.append(row)
+    if len(values) < minimum_rows:
+        raise MeasureError(f"{path}: {len(values)} data rows, need {minimum_rows}")
+
+    table = np.array(values)
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    return {name: table[:, names.index(name)] for name in columns}
+
+
+def crossings(time, signal, level, direction):
+    """Times where signal crosses level, by linear interpolation; direction is 'rise' or 'fall'."""
+    below = signal < level
+    if direction == "fall":
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    elif direction == "rise":
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        raise ValueError(direction)
+    start, end = signal[index], signal[index + 1]
+    fraction = (level - start) / (end - start)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def mid_level(signal, name):
+    low, high = float(np.min(signal)), float(np.max(signal))
+    if high - low <= 0.1:
+        raise MeasureError(f"{name} does not switch (swing {high - low:.3g} V)")
+    return (low + high) / 2
+
+
+def clock_falls(data, after=None):
+    """Falling crossings of clk through half its swing, optionally only those after a time."""
+    edges = crossings(data["time"], data["clk"], mid_level(data["clk"], "clk"), "fall")
+    if after is not None:
+        edges = edges[edges > after]
+    return edges
+
+
+def sample(data, name, times):
+    return np.interp(times, data["time"], data[name])
+
+
+def differential(data, positive, negative, times):
+    return sample(data, positive, times) - sample(data, negative, times)
+
+
+def decibels(ratio, what):
+    if not (math.isfinite(ratio) and ratio > 0):
+        raise MeasureError(f"{what} is {ratio:.6g}, which has no level in dB")
+    return 20 * math.log10(ratio)
+
+
+def settle_time(time, signal, final, tolerance, start):
+    """First time from start after which signal stays within tolerance of final (interpolated)."""
+    error = np.abs(signal - final) - tolerance
+    outside = np.nonzero((error > 0) & (time >= start))[0]
+    if outside.size == 0:
+        return start
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasureError("never settles within the record")
+    fraction = error[last] / (error[last] - error[last + 1])
+    return max(start, time[last] + fraction * (time[last + 1] - time[last]))
+
+
+def report(measure):
+    """Run measure(directory), print its figures as 'name = value' and exit non-zero on failure."""
+    try:
+        figures = measure(run_directory())
+    except MeasureError as error:
+        print(f"{Path(sys.argv[0]).name}: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{Path(sys.argv[0]).name}: {name} is not finite", file=sys.stderr)
+            sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

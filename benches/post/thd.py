@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+"""THD of the thd testbench's 125 kHz tone from a coherent two-period record."""
+
+import math
+
+import numpy as np
+
+from measure import MeasureError, clock_falls, differential, read_data, report
+
+COLUMNS = ("time", "clk", "voutp", "voutn")
+TONE = 125e3
+RECORD_START = 7e-6
+RECORD_STOP = 23e-6
+PERIODS = 2
+
+
+def measure(directory):
+    data = read_data(directory / "thd.dat", COLUMNS)
+    times = clock_falls(data)
+    times = times[(times >= RECORD_START) & (times < RECORD_STOP)]
+    if times.size < 2:
+        raise MeasureError(f"{times.size} clock falls in the record")
+
+    per_period = 1 / (TONE * float(np.median(np.diff(times))))
+    if abs(per_period - round(per_period)) > 1e-3 or times.size != PERIODS * round(per_period):
+        raise MeasureError(f"{times.size} samples at {per_period:.4f} a period is not {PERIODS} whole periods")
+
+    output = differential(data, "voutp", "voutn", times)
+    count = output.size
+    spectrum = np.abs(np.fft.rfft(output)) ** 2
+    spectrum[1 : (count + 1) // 2] *= 2  # one-sided, Nyquist bin once
+
+    # Every harmonic, aliased or not, lands on a multiple of the fundamental's bin.
+    fundamental = spectrum[PERIODS]
+    if fundamental <= 0 or fundamental < np.max(spectrum[1:]):
+        raise MeasureError("the tone is not the largest line in the output")
+    harmonics = spectrum[2 * PERIODS : count // 2 + 1 : PERIODS].sum()
+    if harmonics <= 0:
+        raise MeasureError("no harmonic power at all")
+    return {"thd_dbc": 10 * math.log10(harmonics / fundamental)}
+
+
+if __name__ == "__main__":
+    report(measure)

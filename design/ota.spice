@@ -32,7 +32,7 @@ xin2 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.
 xin3 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xin4 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* tail, 14 bias units (210 uA at tt)
+* tail, 14 bias units (219 uA at tt)
 xt1 tail nb vss vss sky130_fd_pr__nfet_01v8 w=63 l=1 ad=18.27 as=18.27 pd=126.58 ps=126.58
 xt2 tail nb vss vss sky130_fd_pr__nfet_01v8 w=63 l=1 ad=18.27 as=18.27 pd=126.58 ps=126.58
 

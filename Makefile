@@ -10,8 +10,8 @@ JOBS ?= 8
 
 # the filter's testbenches at typical, with the table of figures
 all: rtl
-	signoff sim signoff/pohlowpass.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS)
-	cat build/signoff/pohlowpass.sim/spec/table.md
+	signoff sim signoff/pohlowpass.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/typical
+	cat build/signoff/typical/spec/table.md
 
 # what CI runs: sources built, measurement tests, the whole sign-off and the open items
 test: rtl pytest

@@ -2,6 +2,7 @@ Gain at 500 kHz from a transient tone, output sampled at each falling edge of cl
 
 .include benches/harness.spice
 .include build/rtl/sequencer_ready.ic
+.include benches/cmfb_start.spice
 
 * 1.2 Vpp differential at 500 kHz, starting at phase zero with the filter preloaded to its steady state
 vinputp inputp 0 sin(0.9 0.3 500k)
@@ -17,18 +18,37 @@ vpd pd 0 0
 + v(xdut.xbq2.g1p)={vdd/2} v(xdut.xbq2.g1n)={vdd/2} v(xdut.xbq2.g2p)={vdd/2} v(xdut.xbq2.g2n)={vdd/2}
 + v(vcm)={vdd/2}
 
-.save v(clk) v(inputp) v(inputn) v(voutp) v(voutn)
+.save v(xdut.rst) v(xdut.vbn) v(clk) v(inputp) v(inputn) v(voutp) v(voutn)
 .tran 0.5n 8u 0 1n
 
+* A failed operating point falls back to a transient one, which ignores .ic, so the sequencer can start
+* in reset and clear the preload. Such a run is repeated from a slightly different CMFB start, and
+* writes no data if all three tries fail.
 .control
 set wr_singlescale
 set wr_vecnames
-run
-let clk = v(clk)
-let vinp = v(inputp)
-let vinn = v(inputn)
-let voutp = v(voutp)
-let voutn = v(voutn)
-wrdata response.dat clk vinp vinn voutp voutn
+op
+let vbn_op = v(xdut.vbn)
+set cmfb = $&vbn_op
+repeat 3
+  alterparam cmfb_start = $cmfb
+  reset
+  run
+  let reset_seen = vecmax(v(xdut.rst))
+  if reset_seen < 0.5
+    break
+  end
+  echo "rst rose during the run, so the operating point missed the preload; repeating"
+  let cmfb_next = $cmfb + 0.002
+  set cmfb = $&cmfb_next
+end
+if reset_seen < 0.5
+  let clk = v(clk)
+  let vinp = v(inputp)
+  let vinn = v(inputn)
+  let voutp = v(voutp)
+  let voutn = v(voutn)
+  wrdata response.dat clk vinp vinn voutp voutn
+end
 .endc
 .end

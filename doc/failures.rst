@@ -3,3 +3,58 @@ Design failures
 
 Each entry is a failure met while the filter was built, with its cause and the fix.
 
+Bias stuck at zero current at ss_cold
+-------------------------------------
+
+The whole filter drew 117 uA at ss_cold and the response bench read -47 dB at 500 kHz, because the
+first bias had operating points at zero current. Its cascode-level branches hung from the cascoded
+mirror, so vbcp or vbp could rest at a rail and hold the core off, and the start-up only lifted vbn.
+The cascode levels are now fed from uncascoded branches, and the start-up lifts vbn and pulls vbp and
+vbcp down until vbn and vbcn are both up. The start-up bench covers it at every corner, from power-down
+release and from a supply ramp.
+
+OTA phase margin in the hold phase
+----------------------------------
+
+The first OTA drew about 480 uA and had about 43 degrees of phase margin in the hold phase of the
+lightest-loaded integrator, where the feedback factor is near one. A 0.39 pF differential MIM load across
+the outputs brings it to 64 degrees with 386 uA. The stability bench checks the hold and transfer
+phases of both sections.
+
+Advanced phases late at ff_hot
+------------------------------
+
+With a load equal to the switches on each phase line, the advance of p1a and p2a over p1 and p2 fell to
+0.97 ns at ff_hot, under the 1 ns that the settling budget assumes. The advanced phases now have the
+same driver size as the main ones, which gives 1.20 ns.
+
+Switch widths not passed to the transmission gates
+--------------------------------------------------
+
+The biquad core passed ``w=`` to ``tgate``, whose parameters are ``wn`` and ``wp``, so every switch would
+have taken the cell's default size. The core now passes both widths, with the PMOS 3.6 times the NMOS.
+
+Glitch in a long THD record
+---------------------------
+
+The first THD run read -46 dBc at tt. The output had a 17 mV disturbance at 11 us that then rang down,
+and the same deck stopped at 13 us showed none, so the integration step was at fault, not the circuit.
+ngspice's default largest step is a fiftieth of the run. Every filter bench now sets a 1 ns largest
+step, which also ran faster, and the THD is -84 dBc at tt.
+
+Preload lost at start
+---------------------
+
+The dc bench at ff_hot started 13% away from its preloaded output and drifted 0.29% over its last ten
+cycles. The CMFB node of each OTA has no DC path, so the operating point left it where gmin put it,
+the outputs started near the rail and the integrators lost charge. The preloaded benches now start each
+CMFB node at vbn, its settled level, from an .op run first.
+
+Sequencer in reset after a failed operating point
+-------------------------------------------------
+
+At ss_cold the dc bench's output sat at zero for the first 2 us and then rose as a step response, so the
+last ten cycles still moved by 11%. The operating point had failed, ngspice had fallen back to a
+transient one, which ignores .ic, and the sequencer had come up in reset and cleared the integrators.
+The preloaded benches now repeat such a run from a slightly different CMFB start, up to three times,
+and write no data if rst rose in every try, so the run gives no figure rather than a wrong one.

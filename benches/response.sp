@@ -2,7 +2,7 @@ Gain at 500 kHz from a transient tone, output sampled at each falling edge of cl
 
 .include benches/harness.spice
 .include build/rtl/sequencer_ready.ic
-.include benches/cmfb_start.spice
+.include benches/start_state.spice
 
 * 1.2 Vpp differential at 500 kHz, starting at phase zero with the filter preloaded to its steady state
 vinputp inputp 0 sin(0.9 0.3 500k)
@@ -18,12 +18,16 @@ vpd pd 0 0
 + v(xdut.xbq2.g1p)={vdd/2} v(xdut.xbq2.g1n)={vdd/2} v(xdut.xbq2.g2p)={vdd/2} v(xdut.xbq2.g2n)={vdd/2}
 + v(vcm)={vdd/2}
 
-.save v(xdut.rst) v(xdut.vbn) v(clk) v(inputp) v(inputn) v(voutp) v(voutn)
+* preloaded differential output, read back to check that the .ic took hold
+vpreload preload 0 0.02234
+
+.save v(preload) v(xdut.rst) v(xdut.vbn) v(clk) v(inputp) v(inputn) v(voutp) v(voutn)
 .tran 0.5n 8u 0 1n
 
-* A failed operating point falls back to a transient one, which ignores .ic, so the sequencer can start
-* in reset and clear the preload. Such a run is repeated from a slightly different CMFB start, and
-* writes no data if all three tries fail.
+* A failed operating point falls back to a transient one, which ignores .ic, so the preload is lost and
+* the sequencer can start in reset. Such a run is repeated from a slightly different CMFB start, with
+* a 1 Tohm shunt on every node to help the operating point (at most a few pA), and writes no data if
+* all three tries fail.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -35,14 +39,17 @@ repeat 3
   reset
   run
   let reset_seen = vecmax(v(xdut.rst))
-  if reset_seen < 0.5
+  let preload_error = abs(v(voutp)[0] - v(voutn)[0] - v(preload)[0])
+  let missed = (reset_seen gt 0.5) or (preload_error gt 1e-3)
+  if missed = 0
     break
   end
-  echo "rst rose during the run, so the operating point missed the preload; repeating"
+  echo "the operating point missed the preload; repeating with a 1 Tohm shunt on every node"
+  option rshunt=1e12
   let cmfb_next = $cmfb + 0.002
   set cmfb = $&cmfb_next
 end
-if reset_seen < 0.5
+if missed = 0
   let clk = v(clk)
   let vinp = v(inputp)
   let vinn = v(inputn)

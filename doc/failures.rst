@@ -50,11 +50,19 @@ cycles. The CMFB node of each OTA has no DC path, so the operating point left it
 the outputs started near the rail and the integrators lost charge. The preloaded benches now start each
 CMFB node at vbn, its settled level, from an .op run first.
 
+Two response runs at tt of the same deck, with the same preloaded states, then differed by 56 mV in
+their first cycles and by 0.045 dB in the fitted gain. In one of them the clock generator's latches had
+settled with every phase low, so the sampling capacitors floated and started with the wrong charge. The
+preloaded benches now also start the clock generator in p2, which is where clk low puts it.
+
 Sequencer in reset after a failed operating point
 -------------------------------------------------
 
 At ss_cold the dc bench's output sat at zero for the first 2 us and then rose as a step response, so the
-last ten cycles still moved by 11%. The operating point had failed, ngspice had fallen back to a
-transient one, which ignores .ic, and the sequencer had come up in reset and cleared the integrators.
-The preloaded benches now repeat such a run from a slightly different CMFB start, up to three times,
-and write no data if rst rose in every try, so the run gives no figure rather than a wrong one.
+last ten cycles still moved by 11%. In another run at tt the output started at 0.25 V instead of its
+preloaded 0.5 V. Both times the operating point had failed and ngspice had fallen back to a transient
+one, which ignores .ic. The preload was lost, and once the sequencer came up in reset and cleared the
+integrators. The preloaded benches now check that rst stayed low and that the output started at its
+preload. A run that fails the check is repeated from a slightly different CMFB start with a 1 Tohm
+shunt on every node, up to three times, and writes no data if every try fails, so the run gives no
+figure rather than a wrong one.

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
 They worked concrete cases through it and reported the faults that they could show. A second reading
 of the plan and the specification later added three cases (S1 to S3). The table keeps each failing
 case, its severity, what was done and the test or run that covers it. Figures named here come from the
-schematic, in the runs named in the README's results table unless another run is named.
+schematic, in the CI run named in the README's results table unless another run is named.
 
 First review
 ------------
@@ -58,7 +58,8 @@ First review
      - Only +0.5 V and -0.5 V, each preloaded by ``.ic`` near its settled integrator states from
        ``scripts/zdesign.py --preload``. Offset is half the sum of the two outputs.
      - The dc bench prints ``dc_drift_pct``, the output's change over its last ten cycles, which
-       must stay under 0.01%.
+       must stay under 0.01%. In the CI run it was 0.0075% at tt, 0.0035% at ss_cold and 0.0053% at
+       ff_hot, but up to 0.024% in 5 of the 20 mismatch samples, which stands in the pending list.
    * - R6
      - CI time left out the faults and the flows.
      - serious
@@ -81,8 +82,9 @@ Minor cases
      - A hold count below 20 raises ready before the bias has started.
      - minor
      - hold is specified from 20 to 31.
-     - The wakeup bench runs at hold = 20. The runs at 0 and 31 outside CI are not done yet and
-       stand in the pending list.
+     - The wakeup bench runs at hold = 20 in CI. Run once outside CI at tt from a copy of it with the
+       hold pins driven: 6.75 us at hold = 0, which counts 32 cycles because the counter wraps, and
+       6.65 us at hold = 31, against 6.95 us at hold = 20.
    * - m2
      - The kit's Liberty gives more leakage than ngspice does.
      - minor
@@ -121,7 +123,9 @@ Second review
        output swing can fall short of the 1.2 Vpp tone. No locked corner pairs 125 C with 1.71 V.
      - serious
      - The OTA's swing is checked at that crossing, and the THD row is run there too.
-     - The project's own row ``thd_hot_low_supply`` (thd bench at ff_hot with vdda = vddd = 1.71 V).
+     - The project's own row ``thd_hot_low_supply`` (thd bench at ff_hot with vdda = vddd = 1.71 V),
+       -75.3 dBc in the CI run, and the stretch row ``ota_swing_hot_low_supply``, 0.35 V per side,
+       which leaves no margin at the bench's 25 mV step.
    * - S2
      - With vdda and vddd set independently (vdda 1.89 V, vddd 1.71 V at ss_cold) an NMOS-only switch
        at vcm is below threshold.

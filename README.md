@@ -26,7 +26,48 @@ yet.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (nothing is drawn yet), the worst over the corners tt
+(1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C), or over 20 mismatch
+samples at tt where a row says so. They come from the CI run of commit 635ad2e on 2026-12-23
+(`.ci/run` in a fresh clone, `signoff run signoff/pohlowpass.toml`, which writes
+`build/signoff/pohlowpass/spec/table.md`). That run ended SIGNOFF OPEN: every row with a bench was met,
+and the rows without one stand in `signoff/pending`.
+
+| row | limit | worst | where | at tt |
+|---|---|---|---|---|
+| DC gain from +-0.5 V | within +-0.15 dB | -0.011 dB | ff_hot | -0.008 dB |
+| DC gain under mismatch, mean and 3 sigma | within +-0.15 dB | -0.017 dB | tt, 20 samples | |
+| output offset, mean and 3 sigma | within +-20 mV | -10.6 mV | tt, 20 samples | |
+| gain at 500 kHz | -3 dB +-0.5 dB | -3.052 dB | ss_cold | -3.032 dB |
+| THD, 1.2 Vpp at 125 kHz | -60 dBc or better | -75.6 dBc | ss_cold | -82.8 dBc |
+| THD at ff, 125 C, 1.71 V (own row) | -60 dBc or better | -75.3 dBc | that crossing | |
+| wake-up from power-down release | 12 us or less | 7.05 us | ss_cold | 6.95 us |
+| power-down supply current | 5 uA or less | 0.098 uA | ff_hot | 0.003 uA |
+| power | 6 mW or less at tt | 3.05 mW | tt | 3.05 mW |
+| OTA phase margin, worst phase | 60 deg or more | 64.0 deg | tt | 64.0 deg |
+| CMFB overshoot after a vcm step | 20% or less | 0% | every corner | 0% |
+| bias start-up | 2 us or less | 1.11 us | ss_cold | 0.92 us |
+| model against transistors at 500 kHz | within +-0.3 dB | not built | | |
+| dynamic range from the model (stretch) | 66 dB or more | not built | | |
+| sequencer bench, reset test, routing, slack | | not built | | |
+
+The ideal z-domain design gives -3.001 dB at 500 kHz and -46.1 dB at 2 MHz. A 2 MHz tone run the same
+way as the response bench (a copy of it, at tt, while designing) gave -46.2 dB, so the filter rejects
+four times its corner frequency by 46 dB.
+
+The block testbenches print at every corner and gate nothing. In the same run the OTA had 69.5 dB of
+DC gain or more, 0.27 V or more across its tail and 0.425 V of swing per side (0.35 V at fast, 125 C and
+1.71 V), the unit transmission gate 490 ohm at most, the clock generator 1.76 ns of non-overlap and
+1.20 ns of advance at ff_hot, and vcm settled in 0.59 us.
+
+CI took 41 minutes of wall time and 242 core-minutes on 8 cores in that run, above the 30 minutes that
+it aims at. The dc bench's 23 runs (3 corners and 20 mismatch samples) take about half of it, and the
+THD run at fast, 125 C and 1.71 V starts last and runs alone for its last 7 minutes.
+
+ngspice noted that some operating points (in the dc, response, thd, stability and vcmgen benches) were
+reached only through its transient fallback. In the preloaded benches the standalone .op that reads vbn
+is one of them. Each preloaded run checks that its output started at the preload with rst low, and
+repeats or gives no figure otherwise (see `doc/failures.rst`).
 
 ## Use
 
@@ -47,7 +88,7 @@ Yosys (with read_slang) and the sky130A kit under `$PDK_ROOT`. Python 3.11 with 
 | pin | direction | range | function |
 |---|---|---|---|
 | vinp, vinn | in | common mode within vcm +-50 mV, 1.2 Vpp differential full scale | filter input |
-| voutp, voutn | out | common mode at vcm, up to 1 pF per side | filter output, valid from 10 ns after the rising edge of clk until the falling edge; sample it on the falling edge |
+| voutp, voutn | out | common mode at vcm, up to 1 pF per side | filter output, valid from 10 ns after the rising edge of clk until 3 ns after the falling edge; sample it on the falling edge |
 | vcm | out | vdda/2, no DC load | common-mode reference for the stage ahead |
 | clk | in | 10 MHz, 45 to 55% duty, vddd levels | sampling clock |
 | pd | in | vddd levels, asynchronous | power-down, active high; held high while the supplies ramp |
@@ -63,12 +104,14 @@ currents return on their own wires, and they may differ by at most 20 mV.
 ## Operation
 
 The clock generator makes two non-overlapping phases from clk: p1 while clk is high and p2 while clk
-is low, each with an advanced copy (p1a, p2a) that opens the top-plate switches about 1.5 ns earlier.
+is low, each with an advanced copy (p1a, p2a) that turns the top-plate switches off about 1.5 ns earlier.
 Every sampling capacitor is charged on one phase and dumps its charge on the other. The output
 integrator of each biquad transfers charge during p2, so the output moves while clk is low and is held
-while clk is high. In the typical-corner response run the output had settled within 0.03 mV by 6 ns
-after the rising edge of clk and held until 4 ns after the falling edge, so a following stage should
-sample on the falling edge of clk and may add up to about 3 ns of clock delay.
+while clk is high. In the response bench run at tt, ss_cold and ff_hot while designing (from the
+schematic, the clk pin driven with 1 ns edges), the output stayed within 0.1 mV of its held value from
+9 ns after the rising edge of clk (ss_cold) until 3.8 ns after the falling edge (ff_hot). A following
+stage should therefore sample on the falling edge of clk, and may add up to 3 ns of clock delay. The
+testbenches sample the output at the falling edge of the clk pin.
 
 Each section is the low-pass biquad of the master's thesis "A High Bandwidth Switched-capacitor
 Low-pass Filter and Built-in-self-test Circuit" (section 3.2.2, Figure 3.28), with
@@ -89,6 +132,21 @@ vcmgen and the OTAs are off with every gate at a rail, and the integrator reset 
 After pd falls the bias starts, vcm recharges and the clock runs again. The sequencer synchronises the
 release in two stages and keeps rst high for hold cycles, then releases the integrators and raises
 ready. The output then follows the filter's step response.
+
+## Limitations of this first cut
+
+Nothing is drawn yet, so every figure is from the schematic with estimated wire loads. The Python
+model, the sequencer's own bench, reset test and flow, the planted faults, the datasheet and the
+self-test are not built, and `signoff/pending` lists each of them.
+
+vcm comes from a plain resistor divider of about 25 uA. The switches that sample onto vcm pull it away
+from vdda/2, by 11 mV at tt and 25 mV at ff_hot in the vcmgen bench, with spikes at the phase edges that
+settle within the phase. The filter's rows are met with this error, which moves only the common mode, but
+a stage that uses vcm as its own reference sees it.
+
+The OTA's output swing at fast, 125 C and 1.71 V is 0.35 V per side in the OTA bench, exactly the
+budget at its 25 mV step, so that crossing has no swing margin left. Its THD there is still well
+inside the limit.
 
 ## Files
 

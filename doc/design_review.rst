@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan.
-They worked concrete cases through it and reported the faults that they could show. A second reading
-of the plan and the specification later added three cases (S1 to S3). The table keeps each failing
-case, its severity, what was done and the test or run that covers it. Figures named here come from the
+The plan was reviewed before design work, with only the specification beside it. Concrete cases
+were worked through it, and only faults that a case could show were kept. A second reading of the plan
+and the specification later added three cases (S1 to S3). The table keeps each failing case, its
+severity, what was done and the test or run that covers it. Figures named here come from the
 schematic, in the CI run named in the README's results table unless another run is named.
 
 First review

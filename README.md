@@ -60,8 +60,10 @@ DC gain or more, 0.27 V or more across its tail and 0.425 V of swing per side (0
 1.71 V), the unit transmission gate 490 ohm at most, the clock generator 1.76 ns of non-overlap and
 1.20 ns of advance at ff_hot, and vcm settled in 0.59 us.
 
-CI took 41 minutes of wall time and 242 core-minutes on 8 cores in that run, above the 30 minutes that
-it aims at. The dc bench's 23 runs (3 corners and 20 mismatch samples) take about half of it, and the
+CI took 41 minutes of wall time and 242 core-minutes on 8 cores in that run, which shared the machine
+with two other simulations. A second CI run, of commit 1dabfe1 in a fresh clone with the machine to
+itself, gave the same figures in 34.5 minutes and 218 core-minutes. Both are above the 30 minutes that
+CI aims at. The dc bench's 23 runs (3 corners and 20 mismatch samples) take about half of it, and the
 THD run at fast, 125 C and 1.71 V starts last and runs alone for its last 7 minutes.
 
 ngspice noted that some operating points (in the dc, response, thd, stability and vcmgen benches) were

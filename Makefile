@@ -3,7 +3,7 @@ YOSYS ?= yosys
 CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .DELETE_ON_ERROR:
-.PHONY: all test rtl pytest check-pdk
+.PHONY: all test rtl pytest check-pdk crossings mismatch
 
 BENCHES = dc response thd wakeup pd stability startup
 JOBS ?= 8
@@ -13,10 +13,28 @@ all: rtl
 	signoff sim signoff/pohlowpass.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/typical
 	cat build/signoff/typical/spec/table.md
 
-# what CI runs: sources built, measurement tests, the whole sign-off and the open items
+# What CI runs: sources built, measurement tests, the whole sign-off of every configuration and the open
+# items. The crossings run beside the filter's own, whose last long runs leave cores idle.
 test: rtl pytest
-	@status=0; signoff run signoff/pohlowpass.toml || status=$$?; \
+	@mkdir -p build; status=0; \
+	signoff run signoff/crossings.toml -j 2 > build/crossings.log 2>&1 & crossings=$$!; \
+	signoff run signoff/pohlowpass.toml || status=1; \
+	wait $$crossings || status=1; cat build/crossings.log; \
+	signoff run signoff/biquad1.toml || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Each block's shortest bench at the crossings of passives against transistors, once, outside CI
+CROSSING_BENCHES = ota switch clockgen vcmgen startup stability pd sequencer response
+crossings: rtl
+	for corner in ss_cold_rc_low ff_hot_rc_high ss_hot; do \
+	  signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) \
+	    --out build/crossings/$$corner || exit 1; \
+	done
+
+# DC gain and offset over 100 mismatch samples at typical, outside CI
+mismatch: rtl
+	signoff sim signoff/pohlowpass.toml dc --corner tt --samples 100 -j $(JOBS) --out build/mismatch
+	cat build/mismatch/spec/table.md
 
 rtl: build/rtl/sequencer.spice build/rtl/sequencer_ready.ic
 

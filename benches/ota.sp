@@ -20,11 +20,16 @@ vp2 p2 0 0
 vp2b p2b 0 {vddd}
 
 xbias pd pdb vbn vbp vbcn vbcp vdda 0 bias
-.nodeset v(vbn)=0.7 v(vbp)={vdd-1.1} v(vbcn)=0.9 v(vbcp)={vdd-1.4}
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(l1p)={vdd/2} v(l2p)={vdd/2} v(l3p)={vdd/2}
+
+* Starting point of every operating point. The bias levels start near tt and are replaced by
+* those of the first operating point, because the four servo loops converge poorly from afar.
+.param guess_vbn=0.72 guess_vbp={vdd-1.2} guess_vbcn=0.87 guess_vbcp={vdd-1.35}
+.nodeset v(vbn)={guess_vbn} v(vbp)={guess_vbp} v(vbcn)={guess_vbcn} v(vbcp)={guess_vbcp}
+.nodeset v(outp)={vdd/2 + vdiff/2} v(outn)={vdd/2 - vdiff/2} v(inp)={vdd/2 + vicm} v(inn)={vdd/2 + vicm}
+.nodeset v(l1p)={vdd/2} v(l1n)={vdd/2} v(l2p)={vdd/2} v(l2n)={vdd/2} v(l3p)={vdd/2} v(l3n)={vdd/2}
 
 * device under test, 3 pF on each output
-xdut inp inn outp outn vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vddut 0 ota
+xdut inp inn outp outn cmc vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vddut 0 ota
 cloadp outp 0 3p
 cloadn outn 0 3p
 
@@ -41,25 +46,49 @@ cacn acn inn 1
 * The CMFB capacitors hold no DC level in .op or .ac, so each OTA gets the level that its switched
 * capacitors settle to (cmc = vbn + output common mode - vcm), through an inductor that opens above DC.
 ecmdut cmdut 0 vol='max(0, min({vdd}, v(vbn) + (v(outp) + v(outn))/2 - v(vcm)))'
-lcmdut cmdut xdut.cmc 1G
+lcmdut cmdut cmc 1G
 
 * three more OTAs on the bias lines, each as a unity-gain buffer
-xload1 l1n l1p l1p l1n vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda 0 ota
-xload2 l2n l2p l2p l2n vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda 0 ota
-xload3 l3n l3p l3p l3n vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda 0 ota
+xload1 l1n l1p l1p l1n cmc1 vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda 0 ota
+xload2 l2n l2p l2p l2n cmc2 vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda 0 ota
+xload3 l3n l3p l3p l3n cmc3 vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda 0 ota
 ecm1 cm1 0 vol='max(0, min({vdd}, v(vbn) + (v(l1p) + v(l1n))/2 - v(vcm)))'
-lcm1 cm1 xload1.cmc 1G
+lcm1 cm1 cmc1 1G
 ecm2 cm2 0 vol='max(0, min({vdd}, v(vbn) + (v(l2p) + v(l2n))/2 - v(vcm)))'
-lcm2 cm2 xload2.cmc 1G
+lcm2 cm2 cmc2 1G
 ecm3 cm3 0 vol='max(0, min({vdd}, v(vbn) + (v(l3p) + v(l3n))/2 - v(vcm)))'
-lcm3 cm3 xload3.cmc 1G
+lcm3 cm3 cmc3 1G
 
 .control
+* A failed operating point becomes a transient one, which the 1 T inductors keep far from DC.
+* Each operating point is checked against the servo and CMFB sources, and a miss ends the run.
+
 * supply current and gain at the input common mode of vcm
 op
+let loop_error = abs(v(inp) - v(servop)) + abs(v(inn) - v(servon)) + abs(v(cmc) - v(cmdut))
+let loop_error = loop_error + abs(v(cmc1) - v(cm1)) + abs(v(cmc2) - v(cm2)) + abs(v(cmc3) - v(cm3))
+if loop_error > 1e-4
+  echo "no operating point: the DC loops miss by $&loop_error V (vicm 0)"
+  quit 1
+end
 let supply_ua = -i(vddut)*1e6
 echo "ota_supply_ua = $&supply_ua"
-
+let level = v(vbn)
+alterparam guess_vbn = $&level
+let level = v(vbp)
+alterparam guess_vbp = $&level
+let level = v(vbcn)
+alterparam guess_vbcn = $&level
+let level = v(vbcp)
+alterparam guess_vbcp = $&level
+reset
+op
+let loop_error = abs(v(inp) - v(servop)) + abs(v(inn) - v(servon)) + abs(v(cmc) - v(cmdut))
+let loop_error = loop_error + abs(v(cmc1) - v(cm1)) + abs(v(cmc2) - v(cm2)) + abs(v(cmc3) - v(cm3))
+if loop_error > 1e-4
+  echo "no operating point: the DC loops miss by $&loop_error V (vicm 0, second start)"
+  quit 1
+end
 ac dec 20 10 3G
 let gain = vdb(outp, outn)
 let phase = 180/pi*cph(v(outp) - v(outn))
@@ -73,15 +102,40 @@ meas ac phase_ugf find phase at=$&ugf
 let pm = 180 + phase_ugf
 echo "ota_pm_deg = $&pm"
 
-* tail headroom with the inputs 50 mV above vcm
+* Tail headroom at both ends of the input common-mode range. The NMOS pair leaves the tail
+* least below vcm, so the worse of the two is the figure.
 alterparam vicm=0.05
 reset
 op
-let tail_vds = v(xdut.tail)
+let loop_error = abs(v(inp) - v(servop)) + abs(v(inn) - v(servon)) + abs(v(cmc) - v(cmdut))
+let loop_error = loop_error + abs(v(cmc1) - v(cm1)) + abs(v(cmc2) - v(cm2)) + abs(v(cmc3) - v(cm3))
+if loop_error > 1e-4
+  echo "no operating point: the DC loops miss by $&loop_error V (vicm +50 mV)"
+  quit 1
+end
+let tail_above = v(xdut.tail)
+echo "ota_tail_vds_above_v = $&tail_above"
+set above = "$&tail_above"
+alterparam vicm=-0.05
+reset
+op
+let loop_error = abs(v(inp) - v(servop)) + abs(v(inn) - v(servon)) + abs(v(cmc) - v(cmdut))
+let loop_error = loop_error + abs(v(cmc1) - v(cm1)) + abs(v(cmc2) - v(cm2)) + abs(v(cmc3) - v(cm3))
+if loop_error > 1e-4
+  echo "no operating point: the DC loops miss by $&loop_error V (vicm -50 mV)"
+  quit 1
+end
+let tail_below = v(xdut.tail)
+echo "ota_tail_vds_below_v = $&tail_below"
+let tail_vds = $above
+if tail_below < tail_vds
+  let tail_vds = tail_below
+end
 echo "ota_tail_vds_v = $&tail_vds"
 
 * Swing label: the per-side output excursion from vcm at which the open-loop gain at 10 Hz has
 * fallen 6 dB below its balanced value, from a sweep of the output difference in 50 mV steps.
+* The .ac repeats the checked operating point, which starts from the same guess.
 alterparam vicm=0
 set spread = 0
 set swing = 0
@@ -89,6 +143,13 @@ set found = 0
 repeat 32
   alterparam vdiff = $spread
   reset
+  op
+  let loop_error = abs(v(inp) - v(servop)) + abs(v(inn) - v(servon)) + abs(v(cmc) - v(cmdut))
+  let loop_error = loop_error + abs(v(cmc1) - v(cm1)) + abs(v(cmc2) - v(cm2)) + abs(v(cmc3) - v(cm3))
+  if loop_error > 1e-4
+    echo "no operating point: the DC loops miss by $&loop_error V (output difference $spread V)"
+    quit 1
+  end
   ac lin 1 10 10
   let fall = $gain_ref - vdb(outp, outn)
   if fall > 6
@@ -111,6 +172,12 @@ alterparam vdiff=0
 alterparam off=1
 reset
 op
+let loop_error = abs(v(inp) - v(servop)) + abs(v(inn) - v(servon)) + abs(v(cmc) - v(cmdut))
+let loop_error = loop_error + abs(v(cmc1) - v(cm1)) + abs(v(cmc2) - v(cm2)) + abs(v(cmc3) - v(cm3))
+if loop_error > 1e-4
+  echo "no operating point: the DC loops miss by $&loop_error V (power-down)"
+  quit 1
+end
 let pd_ua = -(i(vdda) + i(vddut))*1e6
 echo "ota_pd_ua = $&pd_ua"
 .endc

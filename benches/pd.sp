@@ -10,11 +10,11 @@ vpd pd 0 {vddd}
 .tran 1n 2u 0 1n
 
 .control
+set wr_singlescale
+set wr_vecnames
 run
-* after the logic has settled, from both supplies
-let supply = -(i(vdda) + i(vddd))
-meas tran idd avg supply from=1u to=2u
-let idd_ua = idd*1e6
-echo "idd_ua = $&idd_ua"
+let ivdda = i(vdda)
+let ivddd = i(vddd)
+wrdata pd.dat ivdda ivddd
 .endc
 .end

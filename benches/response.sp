@@ -1,7 +1,7 @@
 Gain at 500 kHz from a transient tone, output sampled at each falling edge of clk
 
-.include benches/harness.spice
-.include build/rtl/sequencer_ready.ic
+.include benches/fixture.spice
+.include benches/sequencer_held.spice
 .include benches/start_state.spice
 
 * 1.2 Vpp differential at 500 kHz, starting at phase zero with the filter preloaded to its steady state
@@ -21,8 +21,9 @@ vpd pd 0 0
 * preloaded differential output, read back to check that the .ic took hold
 vpreload preload 0 0.02234
 
+.options klu
 .save v(preload) v(xdut.rst) v(xdut.vbn) v(clk) v(inputp) v(inputn) v(voutp) v(voutn)
-.tran 0.5n 8u 0 1n
+.tran 0.5n 9u 0 1n
 
 * A failed operating point falls back to a transient one, which ignores .ic, so the preload is lost and
 * the sequencer can start in reset. Such a run is repeated from a slightly different CMFB start, with

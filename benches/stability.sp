@@ -1,204 +1,272 @@
-OTA phase margin in its capacitor networks, and output common-mode step with the CMFB clocked
+OTA loop gain in each section's own capacitor networks, and output common-mode step with the CMFB clocked
 
 .include design/capbanks.spice
 
-.param inject=0 probe=0 step=0
+* probe and inject select the voltage and current runs
+.param probe=0 inject=0
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vpd pd 0 0
 vpdb pdb 0 {vddd}
 xbias pd pdb vbn vbp vbcn vbcp vdda 0 bias
-.nodeset v(vbn)=0.7 v(vbp)={vdd-1.1} v(vbcn)=0.9 v(vbcp)={vdd-1.4}
+.nodeset v(vbn)=0.72 v(vbp)={vdd-1.2} v(vbcn)=0.87 v(vbcp)={vdd-1.35}
 
 * vcm steps up 50 mV at 1 us; the .ac runs see it as DC
 vcm vcm 0 pwl(0 {vdd/2} 1u {vdd/2} 1.001u {vdd/2 + 0.05})
 
-* static phases for the .ac networks
-vp1 p1s 0 {vddd}
-vp1b p1bs 0 0
-vp2 p2s 0 0
-vp2b p2bs 0 {vddd}
+* OTA under test with the loop break
+* A series voltage (voltage run) and a shunt current (current run) sit between the summing node and the
+* OTA input, and the two runs are combined as in Middlebrook's method. The CMFB capacitors and the summing
+* nodes hold no DC level, so the OTA gets the level that its switched capacitors settle to
+* (cmc = vbn + output common mode - vcm) and unity DC feedback, both through 10 Mohm, which is open well
+* below the unity-gain frequency. With 1 Gohm the operating point can settle on a false solution at
+* ss_cold. The DC feedback returns on the summing-node side of the break, so that the measured loop
+* includes it and starts near 0 degrees.
+.subckt looped gp gn op on vcm p1 p1b p2 p2b vbn vbp vbcn vbcp vdda vddd
+xota in ip op on cmc vcm p1 p1b p2 p2b 0 vddd vbn vbp vbcn vbcp vdda 0 ota
+ecm cm 0 vol='max(0, min({vdd}, v(vbn) + (v(op) + v(on))/2 - v(vcm)))'
+rcm cm cmc 10meg
+rdcp op gp 10meg
+rdcn on gn 10meg
+vprobep gp ip dc 0 ac {probe}
+vproben gn in dc 0 ac {-probe}
+iprobep 0 ip dc 0 ac {inject}
+iproben 0 in dc 0 ac {-inject}
+.nodeset v(op)={vdd/2} v(on)={vdd/2}
+.ends
 
-* The CMFB capacitors and the summing nodes hold no DC level, so each OTA gets the level that its
-* switched capacitors settle to (cmc = vbn + output common mode - vcm) and unity DC feedback, both
-* through 10 Mohm, which is open well below the unity-gain frequencies (100 Mohm for the clocked
-* OTA, so that it stays open over the transient). Inductors here stall the transient at its first
-* step, and 1 Gohm lets the operating point settle on a false solution at ss_cold.
-.nodeset v(hold1op)={vdd/2} v(hold1on)={vdd/2} v(transfer1op)={vdd/2} v(transfer1on)={vdd/2} v(transfer2op)={vdd/2} v(transfer2on)={vdd/2} v(hold2op)={vdd/2} v(hold2on)={vdd/2} v(cmop)={vdd/2} v(cmon)={vdd/2}
+* One side of each network, as the section's core connects it in one phase. A closed switch has its gate
+* at vddd, an open one at 0, and the reset switches are open. Nodes that another amplifier, the section
+* input or a closed switch to vcm holds are taken as vcm. The capacitor banks are placed by each loop.
 
-* Loop-break probe between each summing node (g) and the OTA input (i): a series source for the
-* voltage run and a shunt current for the current run, combined as in Middlebrook's method.
+* first OTA, transfer on p1: K1 and K2 dump into the summing node
+.subckt first_transfer g o t b1 b2 vcm vddd vdda
++ ws12=0 ws3=0 wt12=0 wreset=0 cg=0 co=0 ct=0 cb1=0 cb2=0
+xreset g o 0 vddd 0 vdda tgate wn={wreset} wp={3.6*wreset}
+xt12g t g vddd 0 0 vdda tgate wn={wt12} wp={3.6*wt12}
+xt12c t vcm 0 vddd 0 vdda tgate wn={wt12} wp={3.6*wt12}
+xr1 b1 vcm vddd 0 0 vdda tgate wn={ws12} wp={3.6*ws12}
+xs1 b1 vcm 0 vddd 0 vdda tgate wn={ws12} wp={3.6*ws12}
+xr2 b2 vcm vddd 0 0 vdda tgate wn={ws12} wp={3.6*ws12}
+xs2 b2 vcm 0 vddd 0 vdda tgate wn={ws12} wp={3.6*ws12}
+xs3 vcm o 0 vddd 0 vdda tgate wn={ws3} wp={3.6*ws3}
+cwg g 0 {cg}
+cwo o 0 {co}
+cwt t 0 {ct}
+cwb1 b1 0 {cb1}
+cwb2 b2 0 {cb2}
+.ends
 
-* first section, second OTA, hold on p1: 9-unit feedback, outputs loaded by wiring and open switches only
-xhold1 hold1in hold1ip hold1op hold1on vcm p1s p1bs p2s p2bs 0 vddd vbn vbp vbcn vbcp vdda 0 ota
-ehold1cm hold1cm 0 vol='max(0, min({vdd}, v(vbn) + (v(hold1op) + v(hold1on))/2 - v(vcm)))'
-rhold1cm hold1cm xhold1.cmc 10meg
-rhold1dcp hold1op hold1ip 10meg
-rhold1dcn hold1on hold1in 10meg
-vhold1pp hold1gp hold1ip dc 0 ac {probe} pulse(0 {step} 0.5u 1n 1n 10u 20u)
-vhold1pn hold1gn hold1in dc 0 ac {-probe} pulse(0 {-step} 0.5u 1n 1n 10u 20u)
-ihold1pp 0 hold1ip dc 0 ac {inject}
-ihold1pn 0 hold1in dc 0 ac {-inject}
-xhold1fp hold1gp hold1op cu9
-xhold1fn hold1gn hold1on cu9
-chold1gp hold1gp 0 18f
-chold1op hold1op 0 54f
-chold1gn hold1gn 0 18f
-chold1on hold1on 0 54f
-xhold1qp hold1gp hold1op 0 vddd 0 vdda tgate wn=2 wp=7.2
-xhold1tp hold1tp hold1gp 0 vddd 0 vdda tgate wn=8 wp=28.8
-xhold1cp hold1tp vcm vddd 0 0 vdda tgate wn=8 wp=28.8
-xhold1k3p hold1tp vcm cu9
-xhold1k4p hold1tp vcm cu7
-xhold1s4p hold1b4p hold1op 0 vddd 0 vdda tgate wn=4 wp=14.4
-xhold1s2p hold1b2p hold1on 0 vddd 0 vdda tgate wn=2 wp=7.2
-xhold1n1p hold1b1p hold1on 0 vddd 0 vdda tgate wn=2 wp=7.2
-rhold1b4p hold1b4p vcm 1
-rhold1b2p hold1b2p vcm 1
-rhold1b1p hold1b1p vcm 1
-xhold1qn hold1gn hold1on 0 vddd 0 vdda tgate wn=2 wp=7.2
-xhold1tn hold1tn hold1gn 0 vddd 0 vdda tgate wn=8 wp=28.8
-xhold1cn hold1tn vcm vddd 0 0 vdda tgate wn=8 wp=28.8
-xhold1k3n hold1tn vcm cu9
-xhold1k4n hold1tn vcm cu7
-xhold1s4n hold1b4n hold1on 0 vddd 0 vdda tgate wn=4 wp=14.4
-xhold1s2n hold1b2n hold1op 0 vddd 0 vdda tgate wn=2 wp=7.2
-xhold1n1n hold1b1n hold1op 0 vddd 0 vdda tgate wn=2 wp=7.2
-rhold1b4n hold1b4n vcm 1
-rhold1b2n hold1b2n vcm 1
-rhold1b1n hold1b1n vcm 1
+* first OTA, hold on p2: K3 samples the output into the second summing node
+.subckt first_hold g o b3 t34 b4 vcm vddd vdda
++ ws3=0 ws4=0 wt12=0 wt34=0 wreset=0 cg=0 co=0 cb3=0 ct=0 cb4=0
+xreset g o 0 vddd 0 vdda tgate wn={wreset} wp={3.6*wreset}
+xt12g vcm g 0 vddd 0 vdda tgate wn={wt12} wp={3.6*wt12}
+xs3 b3 o vddd 0 0 vdda tgate wn={ws3} wp={3.6*ws3}
+xr3 b3 vcm 0 vddd 0 vdda tgate wn={ws3} wp={3.6*ws3}
+xt34c t34 vcm 0 vddd 0 vdda tgate wn={wt34} wp={3.6*wt34}
+xt34g t34 vcm vddd 0 0 vdda tgate wn={wt34} wp={3.6*wt34}
+xs4 b4 vcm vddd 0 0 vdda tgate wn={ws4} wp={3.6*ws4}
+xr4 b4 vcm 0 vddd 0 vdda tgate wn={ws4} wp={3.6*ws4}
+cwg g 0 {cg}
+cwo o 0 {co}
+cwb3 b3 0 {cb3}
+cwt t34 0 {ct}
+cwb4 b4 0 {cb4}
+.ends
 
-* first section, second OTA, transfer on p2: K3 and K4 on the summing node, K2 and the next K1 sampling
-xtransfer1 transfer1in transfer1ip transfer1op transfer1on vcm p1s p1bs p2s p2bs 0 vddd vbn vbp vbcn vbcp vdda 0 ota
-etransfer1cm transfer1cm 0 vol='max(0, min({vdd}, v(vbn) + (v(transfer1op) + v(transfer1on))/2 - v(vcm)))'
-rtransfer1cm transfer1cm xtransfer1.cmc 10meg
-rtransfer1dcp transfer1op transfer1ip 10meg
-rtransfer1dcn transfer1on transfer1in 10meg
-vtransfer1pp transfer1gp transfer1ip dc 0 ac {probe}
-vtransfer1pn transfer1gn transfer1in dc 0 ac {-probe}
-itransfer1pp 0 transfer1ip dc 0 ac {inject}
-itransfer1pn 0 transfer1in dc 0 ac {-inject}
-xtransfer1fp transfer1gp transfer1op cu9
-xtransfer1fn transfer1gn transfer1on cu9
-ctransfer1gp transfer1gp 0 18f
-ctransfer1op transfer1op 0 54f
-ctransfer1gn transfer1gn 0 18f
-ctransfer1on transfer1on 0 54f
-xtransfer1qp transfer1gp transfer1op 0 vddd 0 vdda tgate wn=2 wp=7.2
-xtransfer1tp transfer1tp transfer1gp vddd 0 0 vdda tgate wn=8 wp=28.8
-xtransfer1cp transfer1tp vcm 0 vddd 0 vdda tgate wn=8 wp=28.8
-xtransfer1k3p transfer1tp transfer1b3p cu9
-xtransfer1k4p transfer1tp transfer1b4p cu7
-xtransfer1s3p transfer1b3p vcm vddd 0 0 vdda tgate wn=4 wp=14.4
-xtransfer1s4p transfer1b4p transfer1op vddd 0 0 vdda tgate wn=4 wp=14.4
-xtransfer1s2p transfer1b2p transfer1on vddd 0 0 vdda tgate wn=2 wp=7.2
-xtransfer1k2p transfer1u2p transfer1b2p cu3
-xtransfer1u2p transfer1u2p vcm vddd 0 0 vdda tgate wn=4 wp=14.4
-xtransfer1n1p transfer1b1p transfer1on vddd 0 0 vdda tgate wn=2 wp=7.2
-xtransfer1k1p transfer1u1p transfer1b1p cu4
-xtransfer1u1p transfer1u1p vcm vddd 0 0 vdda tgate wn=4 wp=14.4
-ctransfer1w3p transfer1b3p 0 54f
-ctransfer1w4p transfer1b4p 0 42f
-ctransfer1wtp transfer1tp 0 32f
-xtransfer1qn transfer1gn transfer1on 0 vddd 0 vdda tgate wn=2 wp=7.2
-xtransfer1tn transfer1tn transfer1gn vddd 0 0 vdda tgate wn=8 wp=28.8
-xtransfer1cn transfer1tn vcm 0 vddd 0 vdda tgate wn=8 wp=28.8
-xtransfer1k3n transfer1tn transfer1b3n cu9
-xtransfer1k4n transfer1tn transfer1b4n cu7
-xtransfer1s3n transfer1b3n vcm vddd 0 0 vdda tgate wn=4 wp=14.4
-xtransfer1s4n transfer1b4n transfer1on vddd 0 0 vdda tgate wn=4 wp=14.4
-xtransfer1s2n transfer1b2n transfer1op vddd 0 0 vdda tgate wn=2 wp=7.2
-xtransfer1k2n transfer1u2n transfer1b2n cu3
-xtransfer1u2n transfer1u2n vcm vddd 0 0 vdda tgate wn=4 wp=14.4
-xtransfer1n1n transfer1b1n transfer1op vddd 0 0 vdda tgate wn=2 wp=7.2
-xtransfer1k1n transfer1u1n transfer1b1n cu4
-xtransfer1u1n transfer1u1n vcm vddd 0 0 vdda tgate wn=4 wp=14.4
-ctransfer1w3n transfer1b3n 0 54f
-ctransfer1w4n transfer1b4n 0 42f
-ctransfer1wtn transfer1tn 0 32f
+* second OTA, transfer on p2: K3 and K4 dump into the summing node, K4 and the other side's K2 sample the output
+.subckt second_transfer g o t34 b3 b4 t12 b1 b2 vcm vddd vdda
++ ws12=0 ws3=0 ws4=0 wt12=0 wt34=0 wreset=0 cg=0 co=0 ct34=0 cb3=0 cb4=0 ct12=0 cb1=0 cb2=0
+xreset g o 0 vddd 0 vdda tgate wn={wreset} wp={3.6*wreset}
+xt34c t34 vcm 0 vddd 0 vdda tgate wn={wt34} wp={3.6*wt34}
+xt34g t34 g vddd 0 0 vdda tgate wn={wt34} wp={3.6*wt34}
+xs3 b3 vcm vddd 0 0 vdda tgate wn={ws3} wp={3.6*ws3}
+xr3 b3 vcm 0 vddd 0 vdda tgate wn={ws3} wp={3.6*ws3}
+xs4 b4 o vddd 0 0 vdda tgate wn={ws4} wp={3.6*ws4}
+xr4 b4 vcm 0 vddd 0 vdda tgate wn={ws4} wp={3.6*ws4}
+xs2 b2 o vddd 0 0 vdda tgate wn={ws12} wp={3.6*ws12}
+xr2 b2 vcm 0 vddd 0 vdda tgate wn={ws12} wp={3.6*ws12}
+xt12c t12 vcm vddd 0 0 vdda tgate wn={wt12} wp={3.6*wt12}
+xt12g t12 vcm 0 vddd 0 vdda tgate wn={wt12} wp={3.6*wt12}
+xs1 b1 vcm vddd 0 0 vdda tgate wn={ws12} wp={3.6*ws12}
+xr1 b1 vcm 0 vddd 0 vdda tgate wn={ws12} wp={3.6*ws12}
+cwg g 0 {cg}
+cwo o 0 {co}
+cwt34 t34 0 {ct34}
+cwb3 b3 0 {cb3}
+cwb4 b4 0 {cb4}
+cwt12 t12 0 {ct12}
+cwb1 b1 0 {cb1}
+cwb2 b2 0 {cb2}
+.ends
 
-* first section, first OTA, transfer on p1: K1 and K2 into the 23-unit integrator
-xtransfer2 transfer2in transfer2ip transfer2op transfer2on vcm p1s p1bs p2s p2bs 0 vddd vbn vbp vbcn vbcp vdda 0 ota
-etransfer2cm transfer2cm 0 vol='max(0, min({vdd}, v(vbn) + (v(transfer2op) + v(transfer2on))/2 - v(vcm)))'
-rtransfer2cm transfer2cm xtransfer2.cmc 10meg
-rtransfer2dcp transfer2op transfer2ip 10meg
-rtransfer2dcn transfer2on transfer2in 10meg
-vtransfer2pp transfer2gp transfer2ip dc 0 ac {probe}
-vtransfer2pn transfer2gn transfer2in dc 0 ac {-probe}
-itransfer2pp 0 transfer2ip dc 0 ac {inject}
-itransfer2pn 0 transfer2in dc 0 ac {-inject}
-xtransfer2fp transfer2gp transfer2op cu23
-xtransfer2fn transfer2gn transfer2on cu23
-ctransfer2gp transfer2gp 0 46f
-ctransfer2op transfer2op 0 138f
-ctransfer2gn transfer2gn 0 46f
-ctransfer2on transfer2on 0 138f
-xtransfer2qp transfer2gp transfer2op 0 vddd 0 vdda tgate wn=2 wp=7.2
-xtransfer2tp transfer2tp transfer2gp vddd 0 0 vdda tgate wn=4 wp=14.4
-xtransfer2cp transfer2tp vcm 0 vddd 0 vdda tgate wn=4 wp=14.4
-xtransfer2k1p transfer2tp transfer2b1p cu3
-xtransfer2k2p transfer2tp transfer2b2p cu3
-xtransfer2r1p transfer2b1p vcm vddd 0 0 vdda tgate wn=2 wp=7.2
-xtransfer2r2p transfer2b2p vcm vddd 0 0 vdda tgate wn=2 wp=7.2
-xtransfer2s3p transfer2b3p transfer2on 0 vddd 0 vdda tgate wn=4 wp=14.4
-rtransfer2b3p transfer2b3p vcm 1
-ctransfer2wtp transfer2tp 0 12f
-xtransfer2qn transfer2gn transfer2on 0 vddd 0 vdda tgate wn=2 wp=7.2
-xtransfer2tn transfer2tn transfer2gn vddd 0 0 vdda tgate wn=4 wp=14.4
-xtransfer2cn transfer2tn vcm 0 vddd 0 vdda tgate wn=4 wp=14.4
-xtransfer2k1n transfer2tn transfer2b1n cu3
-xtransfer2k2n transfer2tn transfer2b2n cu3
-xtransfer2r1n transfer2b1n vcm vddd 0 0 vdda tgate wn=2 wp=7.2
-xtransfer2r2n transfer2b2n vcm vddd 0 0 vdda tgate wn=2 wp=7.2
-xtransfer2s3n transfer2b3n transfer2op 0 vddd 0 vdda tgate wn=4 wp=14.4
-rtransfer2b3n transfer2b3n vcm 1
-ctransfer2wtn transfer2tn 0 12f
+* second OTA, hold on p1: the output carries only open switches
+.subckt second_hold g o vcm vddd vdda
++ ws12=0 ws4=0 wt34=0 wreset=0 cg=0 co=0
+xreset g o 0 vddd 0 vdda tgate wn={wreset} wp={3.6*wreset}
+xt34g vcm g 0 vddd 0 vdda tgate wn={wt34} wp={3.6*wt34}
+xs4 vcm o 0 vddd 0 vdda tgate wn={ws4} wp={3.6*ws4}
+xs2 vcm o 0 vddd 0 vdda tgate wn={ws12} wp={3.6*ws12}
+cwg g 0 {cg}
+cwo o 0 {co}
+.ends
 
-* second section, second OTA, hold on p1: 26-unit feedback and the 1 pF output load
-xhold2 hold2in hold2ip hold2op hold2on vcm p1s p1bs p2s p2bs 0 vddd vbn vbp vbcn vbcp vdda 0 ota
-ehold2cm hold2cm 0 vol='max(0, min({vdd}, v(vbn) + (v(hold2op) + v(hold2on))/2 - v(vcm)))'
-rhold2cm hold2cm xhold2.cmc 10meg
-rhold2dcp hold2op hold2ip 10meg
-rhold2dcn hold2on hold2in 10meg
-vhold2pp hold2gp hold2ip dc 0 ac {probe}
-vhold2pn hold2gn hold2in dc 0 ac {-probe}
-ihold2pp 0 hold2ip dc 0 ac {inject}
-ihold2pn 0 hold2in dc 0 ac {-inject}
-xhold2fp hold2gp hold2op cu26
-xhold2fn hold2gn hold2on cu26
-chold2gp hold2gp 0 52f
-chold2op hold2op 0 156f
-chold2gn hold2gn 0 52f
-chold2on hold2on 0 156f
-xhold2qp hold2gp hold2op 0 vddd 0 vdda tgate wn=2 wp=7.2
-xhold2tp hold2tp hold2gp 0 vddd 0 vdda tgate wn=8 wp=28.8
-xhold2cp hold2tp vcm vddd 0 0 vdda tgate wn=8 wp=28.8
-xhold2k3p hold2tp vcm cu12
-xhold2k4p hold2tp vcm cu7
-xhold2s4p hold2b4p hold2op 0 vddd 0 vdda tgate wn=4 wp=14.4
-xhold2s2p hold2b2p hold2on 0 vddd 0 vdda tgate wn=2 wp=7.2
-xhold2lp hold2op 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-rhold2b4p hold2b4p vcm 1
-rhold2b2p hold2b2p vcm 1
-xhold2qn hold2gn hold2on 0 vddd 0 vdda tgate wn=2 wp=7.2
-xhold2tn hold2tn hold2gn 0 vddd 0 vdda tgate wn=8 wp=28.8
-xhold2cn hold2tn vcm vddd 0 0 vdda tgate wn=8 wp=28.8
-xhold2k3n hold2tn vcm cu12
-xhold2k4n hold2tn vcm cu7
-xhold2s4n hold2b4n hold2on 0 vddd 0 vdda tgate wn=4 wp=14.4
-xhold2s2n hold2b2n hold2op 0 vddd 0 vdda tgate wn=2 wp=7.2
-xhold2ln hold2on 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-rhold2b4n hold2b4n vcm 1
-rhold2b2n hold2b2n vcm 1
+* biquad2's K1 sampling biquad1's output on p2, with K2 on the same top plate
+.subckt next_sample o t12 b1 b2 vcm vddd vdda
++ ws12=0 wt12=0 ct12=0 cb1=0 cb2=0
+xs1 b1 o vddd 0 0 vdda tgate wn={ws12} wp={3.6*ws12}
+xr1 b1 vcm 0 vddd 0 vdda tgate wn={ws12} wp={3.6*ws12}
+xt12c t12 vcm vddd 0 0 vdda tgate wn={wt12} wp={3.6*wt12}
+xt12g t12 vcm 0 vddd 0 vdda tgate wn={wt12} wp={3.6*wt12}
+xs2 b2 vcm vddd 0 0 vdda tgate wn={ws12} wp={3.6*ws12}
+xr2 b2 vcm 0 vddd 0 vdda tgate wn={ws12} wp={3.6*ws12}
+cwt12 t12 0 {ct12}
+cwb1 b1 0 {cb1}
+cwb2 b2 0 {cb2}
+.ends
+
+* Eight loops, each with the switch widths, banks and wire estimates of its own section. The CMFB
+* inside each OTA sits in the loop's own phase.
+
+.subckt bq1_ota1_transfer vcm vbn vbp vbcn vbcp vdda vddd
+xamp gp gn op on vcm vddd 0 0 vddd vbn vbp vbcn vbcp vdda vddd looped
+xsidep gp op tp b1p b2p vcm vddd vdda first_transfer
++ ws12=4 ws3=10 wt12=8 wreset=2 cg=46f co=138f ct=12f cb1=18f cb2=18f
+xsiden gn on tn b1n b2n vcm vddd vdda first_transfer
++ ws12=4 ws3=10 wt12=8 wreset=2 cg=46f co=138f ct=12f cb1=18f cb2=18f
+xcap gp op cu23
+xcan gn on cu23
+xk1p tp b1p cu3
+xk2p tp b2p cu3
+xk1n tn b1n cu3
+xk2n tn b2n cu3
+.ends
+
+.subckt bq1_ota1_hold vcm vbn vbp vbcn vbcp vdda vddd
+xamp gp gn op on vcm 0 vddd vddd 0 vbn vbp vbcn vbcp vdda vddd looped
+xsidep gp op b3p t34p b4p vcm vddd vdda first_hold
++ ws3=10 ws4=8 wt12=8 wt34=20 wreset=2 cg=46f co=138f cb3=54f ct=32f cb4=42f
+xsiden gn on b3n t34n b4n vcm vddd vdda first_hold
++ ws3=10 ws4=8 wt12=8 wt34=20 wreset=2 cg=46f co=138f cb3=54f ct=32f cb4=42f
+xcap gp op cu23
+xcan gn on cu23
+xk3p t34p b3p cu9
+xk4p t34p b4p cu7
+xk3n t34n b3n cu9
+xk4n t34n b4n cu7
+.ends
+
+.subckt bq1_ota2_transfer vcm vbn vbp vbcn vbcp vdda vddd
+xamp gp gn op on vcm 0 vddd vddd 0 vbn vbp vbcn vbcp vdda vddd looped
+xsidep gp op t34p b3p b4p t12p b1p b2p vcm vddd vdda second_transfer
++ ws12=4 ws3=10 ws4=8 wt12=8 wt34=20 wreset=2 cg=18f co=54f ct34=32f cb3=54f cb4=42f ct12=12f cb1=18f cb2=18f
+xsiden gn on t34n b3n b4n t12n b1n b2n vcm vddd vdda second_transfer
++ ws12=4 ws3=10 ws4=8 wt12=8 wt34=20 wreset=2 cg=18f co=54f ct34=32f cb3=54f cb4=42f ct12=12f cb1=18f cb2=18f
+xcbp gp op cu9
+xcbn gn on cu9
+xk3p t34p b3p cu9
+xk4p t34p b4p cu7
+xk3n t34n b3n cu9
+xk4n t34n b4n cu7
+xk1p t12p b1p cu3
+xk2p t12p b2p cu3
+xk1n t12n b1n cu3
+xk2n t12n b2n cu3
+xnextp op nt12p nb1p nb2p vcm vddd vdda next_sample ws12=5 wt12=10 ct12=16f cb1=24f cb2=24f
+xnextn on nt12n nb1n nb2n vcm vddd vdda next_sample ws12=5 wt12=10 ct12=16f cb1=24f cb2=24f
+xnk1p nt12p nb1p cu4
+xnk2p nt12p nb2p cu4
+xnk1n nt12n nb1n cu4
+xnk2n nt12n nb2n cu4
+.ends
+
+.subckt bq1_ota2_hold vcm vbn vbp vbcn vbcp vdda vddd
+xamp gp gn op on vcm vddd 0 0 vddd vbn vbp vbcn vbcp vdda vddd looped
+xsidep gp op vcm vddd vdda second_hold ws12=4 ws4=8 wt34=20 wreset=2 cg=18f co=54f
+xsiden gn on vcm vddd vdda second_hold ws12=4 ws4=8 wt34=20 wreset=2 cg=18f co=54f
+xcbp gp op cu9
+xcbn gn on cu9
+xns1p vcm op 0 vddd 0 vdda tgate wn=5 wp=18
+xns1n vcm on 0 vddd 0 vdda tgate wn=5 wp=18
+.ends
+
+.subckt bq2_ota1_transfer vcm vbn vbp vbcn vbcp vdda vddd
+xamp gp gn op on vcm vddd 0 0 vddd vbn vbp vbcn vbcp vdda vddd looped
+xsidep gp op tp b1p b2p vcm vddd vdda first_transfer
++ ws12=5 ws3=12 wt12=10 wreset=2 cg=34f co=102f ct=16f cb1=24f cb2=24f
+xsiden gn on tn b1n b2n vcm vddd vdda first_transfer
++ ws12=5 ws3=12 wt12=10 wreset=2 cg=34f co=102f ct=16f cb1=24f cb2=24f
+xcap gp op cu17
+xcan gn on cu17
+xk1p tp b1p cu4
+xk2p tp b2p cu4
+xk1n tn b1n cu4
+xk2n tn b2n cu4
+.ends
+
+.subckt bq2_ota1_hold vcm vbn vbp vbcn vbcp vdda vddd
+xamp gp gn op on vcm 0 vddd vddd 0 vbn vbp vbcn vbcp vdda vddd looped
+xsidep gp op b3p t34p b4p vcm vddd vdda first_hold
++ ws3=12 ws4=8 wt12=10 wt34=24 wreset=2 cg=34f co=102f cb3=72f ct=38f cb4=42f
+xsiden gn on b3n t34n b4n vcm vddd vdda first_hold
++ ws3=12 ws4=8 wt12=10 wt34=24 wreset=2 cg=34f co=102f cb3=72f ct=38f cb4=42f
+xcap gp op cu17
+xcan gn on cu17
+xk3p t34p b3p cu12
+xk4p t34p b4p cu7
+xk3n t34n b3n cu12
+xk4n t34n b4n cu7
+.ends
+
+.subckt bq2_ota2_transfer vcm vbn vbp vbcn vbcp vdda vddd
+xamp gp gn op on vcm 0 vddd vddd 0 vbn vbp vbcn vbcp vdda vddd looped
+xsidep gp op t34p b3p b4p t12p b1p b2p vcm vddd vdda second_transfer
++ ws12=5 ws3=12 ws4=8 wt12=10 wt34=24 wreset=2 cg=52f co=156f ct34=38f cb3=72f cb4=42f ct12=16f cb1=24f cb2=24f
+xsiden gn on t34n b3n b4n t12n b1n b2n vcm vddd vdda second_transfer
++ ws12=5 ws3=12 ws4=8 wt12=10 wt34=24 wreset=2 cg=52f co=156f ct34=38f cb3=72f cb4=42f ct12=16f cb1=24f cb2=24f
+xcbp gp op cu26
+xcbn gn on cu26
+xk3p t34p b3p cu12
+xk4p t34p b4p cu7
+xk3n t34n b3n cu12
+xk4n t34n b4n cu7
+xk1p t12p b1p cu4
+xk2p t12p b2p cu4
+xk1n t12n b1n cu4
+xk2n t12n b2n cu4
+xloadp op 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xloadn on 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+.ends
+
+.subckt bq2_ota2_hold vcm vbn vbp vbcn vbcp vdda vddd
+xamp gp gn op on vcm vddd 0 0 vddd vbn vbp vbcn vbcp vdda vddd looped
+xsidep gp op vcm vddd vdda second_hold ws12=5 ws4=8 wt34=24 wreset=2 cg=52f co=156f
+xsiden gn on vcm vddd vdda second_hold ws12=5 ws4=8 wt34=24 wreset=2 cg=52f co=156f
+xcbp gp op cu26
+xcbn gn on cu26
+xloadp op 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xloadn on 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+.ends
+
+xbq1_ota1_transfer vcm vbn vbp vbcn vbcp vdda vddd bq1_ota1_transfer
+xbq1_ota1_hold vcm vbn vbp vbcn vbcp vdda vddd bq1_ota1_hold
+xbq1_ota2_transfer vcm vbn vbp vbcn vbcp vdda vddd bq1_ota2_transfer
+xbq1_ota2_hold vcm vbn vbp vbcn vbcp vdda vddd bq1_ota2_hold
+xbq2_ota1_transfer vcm vbn vbp vbcn vbcp vdda vddd bq2_ota1_transfer
+xbq2_ota1_hold vcm vbn vbp vbcn vbcp vdda vddd bq2_ota1_hold
+xbq2_ota2_transfer vcm vbn vbp vbcn vbcp vdda vddd bq2_ota2_transfer
+xbq2_ota2_hold vcm vbn vbp vbcn vbcp vdda vddd bq2_ota2_hold
 
 * clocked OTA for the common-mode step: 9-unit feedback, a 4-unit load on each output
+* 100 Mohm keeps the DC paths open over the transient.
 vclk clksource 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
 rclk clksource clk 50
 xclock clk vddd p1 p1b p1a p1ab p2 p2b p2a p2ab vddd 0 clockgen
-xcm cmin cmip cmop cmon vcm p1 p1b p2 p2b 0 vddd vbn vbp vbcn vbcp vdda 0 ota
+xcm cmin cmip cmop cmon cmcmc vcm p1 p1b p2 p2b 0 vddd vbn vbp vbcn vbcp vdda 0 ota
 ecmcm cmcm 0 vol='max(0, min({vdd}, v(vbn) + (v(cmop) + v(cmon))/2 - v(vcm)))'
-rcmcm cmcm xcm.cmc 100meg
+rcmcm cmcm cmcmc 100meg
 rcmdcp cmop cmip 100meg
 rcmdcn cmon cmin 100meg
 xcmfp cmip cmop cu9
@@ -209,15 +277,27 @@ ccmgp cmip 0 18f
 ccmgn cmin 0 18f
 ccmop cmop 0 54f
 ccmon cmon 0 54f
+.nodeset v(cmop)={vdd/2} v(cmon)={vdd/2}
+
+* The clock generator's latches can settle anywhere in the operating point, with p2 half on. clk is low
+* at t = 0, so the transient starts them in p2.
+.ic v(xclock.armed1)={vddd} v(xclock.armed2)={vddd} v(xclock.hold1)=0 v(xclock.hold2)=0
++ v(xclock.start1)={vddd} v(xclock.start2)=0 v(xclock.early1)=0 v(xclock.early2)={vddd}
++ v(xclock.late1)=0 v(xclock.late2)={vddd} v(xclock.done1)={vddd} v(xclock.done2)=0
++ v(xclock.off1)={vddd} v(xclock.off2)=0
++ v(p1)=0 v(p1a)=0 v(p1b)={vddd} v(p1ab)={vddd} v(p2)={vddd} v(p2a)={vddd} v(p2b)=0 v(p2ab)=0
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 * voltage run
 alterparam probe=1
 reset
 ac dec 40 10k 3G
 set voltage_plot = $curplot
-foreach case hold1 transfer1 transfer2 hold2
-  let tv_{$case} = -v({$case}gp)/v({$case}ip)
+foreach loop bq1_ota1_transfer bq1_ota1_hold bq1_ota2_transfer bq1_ota2_hold bq2_ota1_transfer bq2_ota1_hold bq2_ota2_transfer bq2_ota2_hold
+  let tv_{$loop} = -v(x{$loop}.gp)/v(x{$loop}.xamp.ip)
 end
 
 * current run
@@ -225,73 +305,29 @@ alterparam probe=0
 alterparam inject=1
 reset
 ac dec 40 10k 3G
-foreach case hold1 transfer1 transfer2 hold2
-  let ia = -i(v{$case}pp)
-  let ti = ia/(1 - ia)
-  let tv = {$voltage_plot}.tv_{$case}
-  let loop = (tv*ti - 1)/(tv + ti + 2)
-  let loop_db = db(loop)
-  let loop_phase = 180/pi*cph(loop)
-  meas ac ugf_{$case} when loop_db=0 fall=1
-  meas ac phase_{$case} find loop_phase when loop_db=0 fall=1
-  let pm_{$case} = 180 + phase_{$case}
-  let pm = pm_{$case}
-  let mhz = ugf_{$case}/1e6
-  echo "pm_{$case}_deg = $&pm"
-  echo "ugf_{$case}_mhz = $&mhz"
+foreach loop bq1_ota1_transfer bq1_ota1_hold bq1_ota2_transfer bq1_ota2_hold bq2_ota1_transfer bq2_ota1_hold bq2_ota2_transfer bq2_ota2_hold
+  let returned = -i(v.x{$loop}.xamp.vprobep)
+  let ti = returned/(1 - returned)
+  let tv = {$voltage_plot}.tv_{$loop}
+  let gain = (tv*ti - 1)/(tv + ti + 2)
+  let {$loop}_mag = mag(gain)
+  let {$loop}_phase = 180/pi*cph(gain)
 end
-let pm_deg = pm_hold1
-if pm_transfer1 < pm_deg
-  let pm_deg = pm_transfer1
-end
-if pm_transfer2 < pm_deg
-  let pm_deg = pm_transfer2
-end
-if pm_hold2 < pm_deg
-  let pm_deg = pm_hold2
-end
-echo "pm_deg = $&pm_deg"
+wrdata stability_loops.dat
++ bq1_ota1_transfer_mag bq1_ota1_transfer_phase bq1_ota1_hold_mag bq1_ota1_hold_phase
++ bq1_ota2_transfer_mag bq1_ota2_transfer_phase bq1_ota2_hold_mag bq1_ota2_hold_phase
++ bq2_ota1_transfer_mag bq2_ota1_transfer_phase bq2_ota1_hold_mag bq2_ota1_hold_phase
++ bq2_ota2_transfer_mag bq2_ota2_transfer_phase bq2_ota2_hold_mag bq2_ota2_hold_phase
 
-* Transient: a 2 mV differential step in series with the hold1 inputs at 0.5 us as a cross-check,
-* then the vcm step at 1 us with the CMFB clocked
+* common-mode step with the CMFB clocked
 alterparam inject=0
-alterparam step=1m
 reset
-save v(hold1op) v(hold1on) v(cmop) v(cmon)
+save v(p2) v(vcm) v(cmop) v(cmon)
 tran 0.2n 2.5u
-let diff = v(hold1op) - v(hold1on)
-meas tran before find diff at=0.49u
-meas tran after avg diff from=0.56u to=0.6u
-meas tran peak max diff from=0.5u to=0.6u
-meas tran trough min diff from=0.5u to=0.6u
-let rise = after - before
-if rise > 0
-  let excess = (peak - after)/rise*100
-else
-  let excess = (after - trough)/(-rise)*100
-end
-echo "step_overshoot_pct = $&excess"
-
-* output common mode sampled 3 ns before each rising clock edge, at the end of p2
-let common = (v(cmop) + v(cmon))/2
-meas tran start find common at=0.997u
-meas tran settled find common at=2.497u
-let span = settled - start
-if span > 0.025
-  let worst = 0
-  let k = 11
-  while k < 25
-    let when = k*100e-9 - 3e-9
-    meas tran sample find common at=$&when
-    let excess = (sample - settled)/span*100
-    if excess > worst
-      let worst = excess
-    end
-    let k = k + 1
-  end
-  echo "cm_overshoot_pct = $&worst"
-else
-  echo "output common mode moved less than half the vcm step"
-end
+let phase2 = v(p2)
+let reference = v(vcm)
+let outp = v(cmop)
+let outn = v(cmon)
+wrdata stability_cm.dat phase2 reference outp outn
 .endc
 .end

@@ -3,9 +3,11 @@
 * The CMFB node of each OTA has no DC path, so an operating point leaves it wherever gmin puts it and the
 * outputs can start at a rail, which spoils the preload. Each run starts it at the bias line vbn, its
 * settled level with the output common mode at vcm. The control block sets cmfb_start from an .op first.
+* The nodes are nets of the sections (cmc1, cmc2), which a drawn section labels, so the same lines reach
+* an extracted netlist.
 .param cmfb_start=0.6
-.ic v(xdut.xbq1.xcore.xota1.cmc)={cmfb_start} v(xdut.xbq1.xcore.xota2.cmc)={cmfb_start}
-+ v(xdut.xbq2.xcore.xota1.cmc)={cmfb_start} v(xdut.xbq2.xcore.xota2.cmc)={cmfb_start}
+.ic v(xdut.xbq1.cmc1)={cmfb_start} v(xdut.xbq1.cmc2)={cmfb_start}
++ v(xdut.xbq2.cmc1)={cmfb_start} v(xdut.xbq2.cmc2)={cmfb_start}
 
 * The clock generator's latches can also settle with every phase low, which leaves the sampling
 * capacitors floating at the start. clk is low at t = 0, so they start in p2.

@@ -1,6 +1,7 @@
 THD of a 1.2 Vpp differential 125 kHz tone over two coherent periods, and power in operation
 
 .include benches/harness.spice
+.include benches/edges.spice
 .include build/rtl/sequencer_ready.ic
 .include benches/start_state.spice
 
@@ -20,8 +21,9 @@ vpd pd 0 0
 * preloaded differential output, read back to check that the .ic took hold
 vpreload preload 0 -0.37276
 
+.options klu
 .save v(preload) v(xdut.rst) v(xdut.vbn) v(clk) v(inputp) v(inputn) v(voutp) v(voutn) v(vdda) v(vddd) i(vdda) i(vddd)
-.tran 0.5n 23u 0 1n
+.tran 0.5n 21u 0 1n
 
 * A failed operating point falls back to a transient one, which ignores .ic, so the preload is lost and
 * the sequencer can start in reset. Such a run is repeated from a slightly different CMFB start, with
@@ -54,13 +56,11 @@ if missed = 0
   let vinn = v(inputn)
   let voutp = v(voutp)
   let voutn = v(voutn)
-  wrdata thd.dat clk vinp vinn voutp voutn
-
-  * supply power over the fitted record
-  let supply = -(v(vdda)*i(vdda) + v(vddd)*i(vddd))
-  meas tran supply_mean avg supply from=7u to=23u
-  let power_mw = supply_mean*1000
-  echo "power_mw = $&power_mw"
+  let vdda = v(vdda)
+  let idda = i(vdda)
+  let vddd = v(vddd)
+  let iddd = i(vddd)
+  wrdata thd.dat clk vinp vinn voutp voutn vdda idda vddd iddd
 end
 .endc
 .end

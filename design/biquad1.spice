@@ -4,7 +4,7 @@
 + vbn vbp vbcn vbcp vdda vss
 * switch RC under 1.5 ns a branch at ss_cold (about 4.9 kohm um over the NMOS width)
 xcore inp inn outp outn vcm p1 p1b p1a p1ab p2 p2b p2a p2ab rst rstb kill killb vbn vbp vbcn vbcp vdda vss
-+ t12p t12n b1p b1n b2p b2n g1p g1n v1p v1n t34p t34n b3p b3n b4p b4n g2p g2n
++ t12p t12n b1p b1n b2p b2n g1p g1n v1p v1n t34p t34n b3p b3n b4p b4n g2p g2n cmc1 cmc2
 + bqcore ws12=4 ws3=10 ws4=8 wt12=8 wt34=20 wreset=2
 
 * K1 and K2 share one count of units, so DC gain is a matched ratio of one

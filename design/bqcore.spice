@@ -10,12 +10,12 @@
 
 .subckt bqcore inp inn outp outn vcm p1 p1b p1a p1ab p2 p2b p2a p2ab rst rstb kill killb
 + vbn vbp vbcn vbcp vdda vss
-+ t12p t12n b1p b1n b2p b2n g1p g1n v1p v1n t34p t34n b3p b3n b4p b4n g2p g2n
++ t12p t12n b1p b1n b2p b2n g1p g1n v1p v1n t34p t34n b3p b3n b4p b4n g2p g2n cmc1 cmc2
 + ws12=2 ws3=4 ws4=2 wt12=4 wt34=8 wreset=2
 
 * amplifiers, feedback from outp to inn
-xota1 g1n g1p v1p v1n vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda vss ota
-xota2 g2n g2p outp outn vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda vss ota
+xota1 g1n g1p v1p v1n cmc1 vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda vss ota
+xota2 g2n g2p outp outn cmc2 vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda vss ota
 
 * first integrator, delayed branches: K1 samples the input and K2 the output on p2, both dump on p1
 * The bottom plates sample the opposite side, which gives -K1 Vin and -K2 Vout.

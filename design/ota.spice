@@ -1,6 +1,6 @@
 * pohlowpass folded-cascode OTA with switched-capacitor CMFB
 
-.subckt ota inp inn outp outn vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda vss
+.subckt ota inp inn outp outn cmc vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda vss
 
 * Bias line gates. Each OTA has its own copy of the four lines behind these, so the kill
 * pulls below can hold its gates at the rails without dragging the shared lines.
@@ -57,9 +57,10 @@ xcn1 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.
 xcn2 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xcn3 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
-* NMOS cascodes
-xnp1 outp ncb sp vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnn1 outn ncb sn vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* NMOS cascodes, wide for a low saturation voltage and L 0.75 for their output resistance.
+* The bias unit's cascode runs at the same density, so vbcn leaves the sinks their margin.
+xnp1 outp ncb sp vss sky130_fd_pr__nfet_01v8 w=162 l=0.75 ad=46.98 as=46.98 pd=324.58 ps=324.58
+xnn1 outn ncb sn vss sky130_fd_pr__nfet_01v8 w=162 l=0.75 ad=46.98 as=46.98 pd=324.58 ps=324.58
 
 * NMOS sinks, 6 units a side, half on the bias line and half under CMFB control
 xbp1 sp nb vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
@@ -68,8 +69,10 @@ xmp1 sp cmc vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps
 xmn1 sn cmc vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
 * Differential load of 0.39 pF (0.78 pF a side), for 60 deg in the hold phase of the
-* lightest-loaded integrator, where the feedback factor is near one
-xcd outp outn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* lightest-loaded integrator, where the feedback factor is near one. It is split in two
+* halves of opposite sense, so that each output carries half the bottom plate.
+xcd1 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcd2 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * CMFB sense capacitors
 xccp cmc outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10

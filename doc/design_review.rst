@@ -143,3 +143,125 @@ Second review
        sampled on the falling edge of clk, and the valid window is given in the README's port table.
      - Every filter bench samples the output at the falling crossing of the clk pin
        (``benches/post/measure.py``), and ``tests/test_measure.py`` fails if the rising edge is used.
+
+Review of the first cut
+-----------------------
+
+The first cut was then read as a design review would read it, with its benches and CI run beside it.
+Each case below is a failing case that the review could show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The sequencer miscounted on transistors. Ready came 14 edges late at tt and ss_cold, and early
+       or late by a few edges at other release phases. With the benches' 1 ns largest step a step can
+       span a clock edge and settle a flop in the wrong state, and ngspice's truncation-error test
+       accepts it.
+     - serious
+     - Numerical. A flop's slave node fell from 1.78 V to 0.15 V in one 0.3 ns step with its D tied
+       high. The same netlist counted right with a 50 ps or 0.2 ns largest step and with breakpoints
+       every 0.1 to 0.5 ns over each clock edge (40 runs at four corners). trtol 3 still miscounted at
+       ff_hot and gear integration stuck. The decks in which logic acts (sequencer, wakeup, thd)
+       include ``benches/edges.spice``, which places breakpoints every 0.25 ns over the first 2.5 ns
+       of each clock edge.
+     - The sequencer bench counts the gated-clock edges from release to ready at five release phases
+       at every corner (own row ``sequencer_count``, exactly 22), and the wakeup post refuses any
+       other count.
+   * - C2
+     - The dc bench preloaded the answer, so a filter that held its preload read 0.0 dB.
+     - serious
+     - Each run starts at 98% of its settled state. A held filter then reads -0.18 dB, and the post
+       refuses a run whose outputs did not move apart by a tenth of the 2% shortfall.
+     - ``tests/cases/dc_held_*.dat``, from a dc run with the macro's clk pin held low, and the
+       synthetic held-output tests of ``tests/test_measure.py``.
+   * - C3
+     - Settling was judged against the run's own end, so a slow tail read early.
+     - serious
+     - The wakeup bench runs the same circuit a second time from its settled state, and the 1% band
+       is taken about that run's output. The start-up time is taken against the final currents of
+       the bias core started alone.
+     - ``tests/test_wakeup.py`` (a 3% tail of 6 us) and ``tests/test_startup.py`` (a tenth of the
+       current on a 1.2 us tail, 2.76 us).
+   * - C4
+     - The bias start-up stayed on at ff, -40 C, 1.89 V with res high, and the startup bench could not
+       see it.
+     - serious
+     - The start-up's pull-down is a bias unit on vbn, which sinks far more than the pull-up gives.
+       The bias is split into its core and its start-up, so the bench can run the core alone.
+     - The startup bench prints the start-up's share of the OTA unit currents and the level of st
+       against the core alone.
+   * - C5
+     - The bias resistor used a res_high_po width that the kit can't draw.
+     - serious
+     - res_high_po at 1.41 um, with the length that keeps its resistance.
+     - Every bench that the bias feeds.
+   * - C6
+     - At ss, 125 C, 1.71 V with res low the OTA swing fell to 0.325 V per side, and no run covered
+       THD there.
+     - serious
+     - The OTA's NMOS cascodes are widened (162/0.75) and the bias's cascode levels moved, for 0.375 V
+       per side there and 0.40 V at ff, 125 C, 1.71 V, at 1.3 to 2.5 dB less OTA gain (67.2 dB or more).
+       The crossing is a corner of ``signoff/crossings.toml``, with the fast one at 1.71 V beside it.
+     - Own rows ``thd_hot_low_supply`` and ``ota_swing_hot_low_supply`` at both crossings.
+   * - C7
+     - The preloaded benches started each CMFB node by its hierarchical name, which an extracted
+       section loses.
+     - serious
+     - The CMFB node is a port of the OTA, and the nets cmc1 and cmc2 are nets of each section, as are
+       the other preloaded nodes (v1, g1, g2). The drawn biquad1 must label them in its top cell.
+     - The dc, response and thd benches, which check that each run started at its preload.
+   * - C8
+     - The stability loops were not built from the sections' own switches, and section 2's first OTA
+       and transfer phase were not simulated.
+     - serious
+     - Eight loops, two sections by two OTAs by two phases, each from its own section's switches,
+       banks and wire loads. Running them with biquad1 extracted waits for the layout.
+     - ``ota_stability``, with every loop's margin printed.
+   * - C9
+     - Power, pd current, the worst phase margin and the CM overshoot were computed in control blocks,
+       with no tests.
+     - serious
+     - Computed in post scripts.
+     - ``tests/test_measure.py`` (power), ``tests/test_pd.py``, ``tests/test_stability.py``.
+   * - C10
+     - The response fit started at 2 us, where a start error still moved the gain.
+     - serious
+     - The run is 9 us and the fit starts at 5 us (two whole periods).
+     - The response rows.
+   * - C11
+     - The switched capacitors pull vcm by 11 to 25 mV in the vcmgen bench.
+     - minor
+     - Not changed. The pull comes from the bench's fixed signal sources, whose level sits at vdda/2
+       while vcm moves. In the filter the sampled nodes follow vcm under the CMFB.
+     - Listed in ``signoff/pending`` (``vcm_pull``) until a whole-filter run prints vcm.
+   * - C12
+     - The tail Vds was checked only above vcm, while the NMOS pair is tighter below.
+     - minor
+     - The OTA bench takes the worse of vcm + 50 mV and vcm - 50 mV.
+     - ``ota_tail_vds``.
+   * - C13
+     - The CMFB switched capacitors and the differential load put their bottom plates on one side.
+     - minor
+     - The load is split into two halves in opposite senses. The CMFB switched capacitors were left as
+       they are: both have their bottom plates on their own switched node (tp, tn) and their top plates
+       towards cmc, so the two sides already match.
+     - The OTA and stability benches.
+   * - C14
+     - After a retry the 1 Tohm shunt stayed set for the other polarity's run.
+     - minor
+     - The dc bench opens the shunt again (1e30 ohm) before each polarity.
+     - The dc bench.
+   * - C15
+     - The wakeup bench released pd exactly on a rising edge of clk.
+     - minor
+     - It releases at 0.5675 us, while clk is low. The sequencer bench covers five phases in the low
+       half. A release while clk is high raises the gated clock at once, inside the flops' recovery
+       time, where the count is not defined.
+     - The wakeup and sequencer rows.

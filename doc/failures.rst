@@ -66,3 +66,40 @@ integrators. The preloaded benches now check that rst stayed low and that the ou
 preload. A run that fails the check is repeated from a slightly different CMFB start with a 1 Tohm
 shunt on every node, up to three times, and writes no data if every try fails, so the run gives no
 figure rather than a wrong one.
+
+Sequencer miscounted on transistors
+-----------------------------------
+
+In the wakeup bench ready came about 14 clock edges late at tt and ss_cold, and at other release phases
+a few edges early or late. The sequencer netlist alone with the clock straight into its flops never
+raised ready at ff, 27 C: a flop whose D is tied high dropped its slave node from 1.78 V to 0.15 V in
+one 0.3 ns step at a falling clock edge. With a 50 ps largest step the same netlist counted as the RTL
+does, so the fault was numerical. The kit's cells have almost no capacitance on their internal nodes
+and a 1 ns step can cross a clock edge. The decks with live logic now include
+``benches/edges.spice``, whose breakpoints keep the steps over each clock edge under about 0.1 ns.
+The sequencer bench counts 22 edges at five release phases at every corner.
+
+Bias start-up that never let go
+-------------------------------
+
+At ff, -40 C, 1.89 V with res high the start-up's long pull-up gave 0.79 uA that its 1/1 pull-down
+could not sink, so st rested at 0.60 V and the start-up kept pulling on vbp and vbcp. The startup bench
+did not see it, because its reference bias had the same start-up. The pull-down is now a bias unit on
+vbn (9/1) in series with a 4/1 device on vbcn, which sinks 10 uA or more, and st rests under 10 mV at
+every corner and crossing. The bias is split into its core and its start-up, and the startup bench
+takes its reference from the core alone.
+
+Bias resistor at a width the kit can't draw
+-------------------------------------------
+
+The constant-gm resistor was res_high_po at w = 1 um, which ngspice accepts but the kit has no device
+for. Drawn at 1.41 um with the same length it would have been 29% low. It is now 1.41 um wide and
+17.1 um long, within 0.1% of the old resistance at every corner.
+
+Swing at slow, 125 C, 1.71 V
+----------------------------
+
+The OTA swung only 0.325 V per side at ss, 125 C, 1.71 V with res low, because the constant-gm bias
+raises every overdrive as mobility falls. The NMOS cascodes were widened (162/0.75) and the bias's
+cascode levels moved, which gives 0.375 V there and 0.40 V at ff at the same temperature and supply.
+The OTA's DC gain fell by 1.3 to 2.5 dB, to 67.2 dB or more.

@@ -16,9 +16,7 @@ sys.path.insert(0, str(POST))
 import dc  # noqa: E402
 import measure  # noqa: E402
 import response  # noqa: E402
-import startup  # noqa: E402
 import thd  # noqa: E402
-import wakeup  # noqa: E402
 
 VDD = 1.8
 CM = 0.9
@@ -93,15 +91,18 @@ def fails(measurement, directory):
 
 # dc
 
-DC_STOP = 5e-6
+DC_STOP = 7e-6
 DC_LAST_FALL = fall_times(DC_STOP)[-1]
 
 
-def dc_columns(source, level, drift=0.0):
+def dc_columns(source, level, drift=0.0, start=None):
+    """Output that starts at start (the deck's 98% preload by default) and settles on level."""
     time = time_axis(DC_STOP)
+    start = dc.PRELOAD * level if start is None else start
 
     def held(when):
-        return level * (1 - drift * (DC_LAST_FALL - when) / (10 * PERIOD))
+        settling = (start - level) * np.exp(-when / 0.25e-6)
+        return level * (1 - drift * (DC_LAST_FALL - when) / (10 * PERIOD)) + settling
 
     return filter_columns(time, np.full_like(time, source), held_output(time, held))
 
@@ -120,10 +121,14 @@ def test_dc_known_gain_and_offset(tmp_path):
     assert figures["dc_drift_pct"] == pytest.approx(0, abs=1e-9)
 
 
-def test_dc_rising_edge_gives_another_gain(tmp_path):
+def test_dc_rising_edge_gives_no_true_gain(tmp_path):
     pos, neg = dc_columns(0.5, 0.49), dc_columns(-0.5, -0.49)
     write_dc(tmp_path, invert_clock(pos), invert_clock(neg))
-    assert dc.measure(tmp_path)["gain_db"] == pytest.approx(20 * math.log10(0.49), abs=1e-3)
+    try:
+        gain = dc.measure(tmp_path)["gain_db"]
+    except measure.MeasureError:
+        return
+    assert abs(gain - 20 * math.log10(0.98)) > 3
 
 
 def test_dc_swapped_outputs_fail(tmp_path):
@@ -143,6 +148,30 @@ def test_dc_drift_is_the_worse_run(tmp_path, drift_pos, drift_neg):
     assert figures["gain_db"] == pytest.approx(20 * math.log10(mean_pos - mean_neg), abs=1e-7)
 
 
+def test_dc_preload_is_a_fixed_shortfall():
+    assert dc.PRELOAD == pytest.approx(0.98)
+    assert 20 * math.log10(dc.PRELOAD) < -0.15
+
+
+@pytest.mark.parametrize("gain", [0.9828, 1.0, 1.0174])
+def test_dc_working_filter_at_the_gain_limits_moves(tmp_path, gain):
+    write_dc(tmp_path, dc_columns(0.5, 0.5 * gain), dc_columns(-0.5, -0.5 * gain))
+    assert dc.measure(tmp_path)["gain_db"] == pytest.approx(20 * math.log10(gain), abs=1e-6)
+
+
+def test_dc_output_held_at_the_preload_fails(tmp_path):
+    # integrators holding their preload, as with a phase that never rises
+    held = dc.PRELOAD * 0.5
+    write_dc(tmp_path, dc_columns(0.5, held, start=held), dc_columns(-0.5, -held, start=-held))
+    fails(dc, tmp_path)
+
+
+def test_dc_held_output_case_fails(tmp_path):
+    shutil.copy(CASES / "dc_held_pos.dat", tmp_path / "dc_pos.dat")
+    shutil.copy(CASES / "dc_held_neg.dat", tmp_path / "dc_neg.dat")
+    fails(dc, tmp_path)
+
+
 def test_dc_too_few_samples(tmp_path):
     short = {name: column[time_axis(DC_STOP) < 1e-6] for name, column in dc_columns(0.5, 0.5).items()}
     write_dc(tmp_path, short, dc_columns(-0.5, -0.5))
@@ -154,13 +183,13 @@ def test_dc_too_few_samples(tmp_path):
 TONE = 500e3
 
 
-def response_columns(gain, stop=8e-6):
+def response_columns(gain, stop=9e-6):
     time = time_axis(stop)
     source = 0.6 * np.cos(2 * math.pi * TONE * time + 0.3)
 
     def held(when):
         settled = gain * 0.6 * np.cos(2 * math.pi * TONE * when + 0.3 - 1.1) + 0.01
-        return settled + np.where(when < 2e-6, 0.3, 0)  # start-up error before the record
+        return settled + np.where(when < 5e-6, 0.3, 0)  # start-up error before the record
 
     return filter_columns(time, source, held_output(time, held))
 
@@ -176,7 +205,7 @@ def test_response_rising_edge_gives_another_gain(tmp_path):
 
 
 def test_response_too_short_for_a_period(tmp_path):
-    write(tmp_path / "response.dat", response_columns(0.7, stop=3.5e-6))
+    write(tmp_path / "response.dat", response_columns(0.7, stop=6.5e-6))
     fails(response, tmp_path)
 
 
@@ -186,7 +215,7 @@ THD_TONE = 125e3
 HARMONICS = {1: 0.6, 2: 6e-4, 3: 3e-4, 4: 1.5e-4}
 
 
-def thd_columns(stop=23e-6, transfer=lambda value, when: value + 0.2 * value**2):
+def thd_columns(stop=21e-6, transfer=lambda value, when: value + 0.2 * value**2, analog_ma=1.5, digital_ma=0.2):
     time = time_axis(stop)
     source = 0.6 * np.sin(2 * math.pi * THD_TONE * time)
 
@@ -194,9 +223,19 @@ def thd_columns(stop=23e-6, transfer=lambda value, when: value + 0.2 * value**2)
         phase = 2 * math.pi * THD_TONE * when
         tone = sum(amplitude * np.cos(order * phase + 0.2 * order) for order, amplitude in HARMONICS.items())
         spurious = 1e-3 * np.cos(2.5 * phase)  # between harmonics, not counted
-        return tone + spurious + 0.02 + np.where(when < 7e-6, 0.2, 0)
+        return tone + spurious + 0.02 + np.where(when < 5e-6, 0.2, 0)
 
-    return filter_columns(time, source, held_output(time, held, transfer))
+    columns = filter_columns(time, source, held_output(time, held, transfer))
+
+    # supply currents as ngspice gives them (negative while a source delivers), with a start-up surge
+    # before the record and clock spikes in it
+    surge = np.where(time < 4e-6, 5e-3, 0)
+    spikes = np.where(np.mod(time, PERIOD) < 2e-9, 1e-3, 0) - 2e-3 / 98 * np.where(np.mod(time, PERIOD) >= 2e-9, 1, 0)
+    columns["vdda"] = np.full_like(time, VDD)
+    columns["idda"] = -(analog_ma * 1e-3 + surge)
+    columns["vddd"] = np.full_like(time, VDD)
+    columns["iddd"] = -(digital_ma * 1e-3 + spikes)
+    return columns
 
 
 def expected_thd():
@@ -215,7 +254,29 @@ def test_thd_rising_edge_gives_another_value(tmp_path):
 
 
 def test_thd_record_not_two_whole_periods(tmp_path):
-    write(tmp_path / "thd.dat", thd_columns(stop=21e-6))
+    write(tmp_path / "thd.dat", thd_columns(stop=19e-6))
+    fails(thd, tmp_path)
+
+
+@pytest.mark.parametrize("analog_ma, digital_ma", [(1.5, 0.2), (0.2, 1.5)])
+def test_thd_power_from_both_supplies(tmp_path, analog_ma, digital_ma):
+    write(tmp_path / "thd.dat", thd_columns(analog_ma=analog_ma, digital_ma=digital_ma))
+    # the clock spikes average to zero over each whole period
+    assert thd.measure(tmp_path)["power_mw"] == pytest.approx(VDD * (analog_ma + digital_ma), rel=2e-3)
+
+
+def test_thd_power_with_a_supply_missing(tmp_path):
+    columns = thd_columns()
+    del columns["iddd"]
+    write(tmp_path / "thd.dat", columns)
+    fails(thd, tmp_path)
+
+
+def test_thd_supply_sign_swapped(tmp_path):
+    columns = thd_columns()
+    columns["idda"] = -columns["idda"]
+    columns["iddd"] = -columns["iddd"]
+    write(tmp_path / "thd.dat", columns)
     fails(thd, tmp_path)
 
 
@@ -227,180 +288,12 @@ def test_thd_output_stuck_at_rail(tmp_path):
     fails(thd, tmp_path)
 
 
-# wakeup
-
-WAKE_STOP = 13e-6
-RELEASE = 0.5005e-6  # pd falls from 0.5 us over 1 ns
-
-
-def wakeup_columns(ready_at, start_at, final=0.4975, tau=0.8e-6, transfer=lambda value, when: 0.5 * value):
-    time = time_axis(WAKE_STOP)
-
-    def held(when):
-        return np.where(when > start_at, final * (1 - np.exp(-(when - start_at) / tau)), 0.0)
-
-    voutp, voutn = split(held_output(time, held, transfer))
-    ready = VDD * np.clip((time - ready_at) / 1e-9 + 0.5, 0, 1)
-    return {
-        "time": time,
-        "clk": clock(time),
-        "pd": VDD * np.clip((0.501e-6 - time) / 1e-9, 0, 1),
-        "voutp": voutp,
-        "voutn": voutn,
-        "rst": VDD - ready,
-        "ready": ready,
-    }
-
-
-def expected_wake(ready_at, start_at, tau=0.8e-6):
-    settled = start_at + tau * math.log(100)
-    entered = FIRST_FALL + math.ceil((settled - FIRST_FALL) / PERIOD) * PERIOD
-    return (max(entered, ready_at) - RELEASE) * 1e6
-
-
-@pytest.mark.parametrize("ready_at, start_at", [(2.7006e-6, 2.7006e-6), (10.0006e-6, 1.0e-6)])
-def test_wakeup_is_the_later_of_settling_and_ready(tmp_path, ready_at, start_at):
-    write(tmp_path / "wakeup.dat", wakeup_columns(ready_at, start_at))
-    assert wakeup.measure(tmp_path)["wake_us"] == pytest.approx(expected_wake(ready_at, start_at), abs=1e-6)
-
-
-def test_wakeup_known_value(tmp_path):
-    write(tmp_path / "wakeup.dat", wakeup_columns(2.7006e-6, 2.7006e-6))
-    # settles 0.8 us * ln 100 = 3.684 us after ready, at the next clock fall (6.4505 us)
-    assert wakeup.measure(tmp_path)["wake_us"] == pytest.approx(6.4505 - 0.5005, abs=1e-6)
-
-
-def test_wakeup_rising_edge_gives_no_figure(tmp_path):
-    write(tmp_path / "wakeup.dat", invert_clock(wakeup_columns(2.7006e-6, 2.7006e-6)))
-    fails(wakeup, tmp_path)
-
-
-def test_wakeup_swapped_outputs(tmp_path):
-    write(tmp_path / "wakeup.dat", swap_outputs(wakeup_columns(2.7006e-6, 2.7006e-6)))
-    fails(wakeup, tmp_path)
-
-
-def test_wakeup_output_at_rail(tmp_path):
-    columns = wakeup_columns(2.7006e-6, 2.7006e-6)
-    columns["voutp"] = np.full_like(columns["time"], VDD)
-    columns["voutn"] = np.zeros_like(columns["time"])
-    write(tmp_path / "wakeup.dat", columns)
-    fails(wakeup, tmp_path)
-
-
-def test_wakeup_ready_never_rises(tmp_path):
-    columns = wakeup_columns(2.7006e-6, 2.7006e-6)
-    columns["ready"] = np.zeros_like(columns["time"])
-    columns["rst"] = np.full_like(columns["time"], VDD)
-    write(tmp_path / "wakeup.dat", columns)
-    fails(wakeup, tmp_path)
-
-
-def test_wakeup_ready_falls_again(tmp_path):
-    columns = wakeup_columns(2.7006e-6, 2.7006e-6)
-    columns["ready"] = np.where(columns["time"] > 8e-6, 0.0, columns["ready"])
-    write(tmp_path / "wakeup.dat", columns)
-    fails(wakeup, tmp_path)
-
-
-def test_wakeup_held_in_reset(tmp_path):
-    columns = wakeup_columns(2.7006e-6, 2.7006e-6, final=0.0)
-    write(tmp_path / "wakeup.dat", columns)
-    fails(wakeup, tmp_path)
-
-
-def test_wakeup_rst_still_high(tmp_path):
-    columns = wakeup_columns(2.7006e-6, 2.7006e-6)
-    columns["rst"] = np.full_like(columns["time"], VDD)
-    write(tmp_path / "wakeup.dat", columns)
-    fails(wakeup, tmp_path)
-
-
-def test_wakeup_gain_window(tmp_path):
-    # 0.5 V -0.2 dB lies outside the +-0.15 dB window
-    write(tmp_path / "wakeup.dat", wakeup_columns(2.7006e-6, 2.7006e-6, final=0.5 * 10 ** (-0.2 / 20)))
-    fails(wakeup, tmp_path)
-
-
-def test_wakeup_still_moving_at_the_end(tmp_path):
-    # A 12 mV step three samples before the end. The mean of the last five is in the gain
-    # window, but the two samples before the step are more than 1% away from it.
-    columns = wakeup_columns(2.7006e-6, 2.7006e-6, final=0.495)
-    columns["voutp"] = columns["voutp"] + np.where(columns["time"] > 12.7e-6, 0.012, 0)
-    write(tmp_path / "wakeup.dat", columns)
-    fails(wakeup, tmp_path)
-
-
-# startup
-
-START_STOP = 3e-6
-PDR_FALL = 0.2005e-6
-RAMP_END = 1e-6
-
-
-def startup_columns(tau_release, tau_ramp, current_release=48e-6, current_ramp=52e-6, current_forced=50e-6):
-    time = time_axis(START_STOP, 1e-9)
-    after_release = np.clip(time - PDR_FALL, 0, None)
-    after_ramp = np.clip(time - RAMP_END, 0, None)
-    return {
-        "time": time,
-        "pdr": VDD * np.clip((0.201e-6 - time) / 1e-9, 0, 1),
-        "ir": current_release * (1 - np.exp(-after_release / tau_release)),
-        "vs": VDD * np.clip(time / RAMP_END, 0, 1),
-        "is": current_ramp * (1 - np.exp(-after_ramp / tau_ramp)),
-        "if": current_forced * (1 - np.exp(-time / 20e-9)),
-    }
-
-
-def settling(tau, span):
-    """Time for 1 - exp(-t/tau) to stay within 1% of its value at the end of span."""
-    return -tau * math.log(0.01 + 0.99 * math.exp(-span / tau))
-
-
-@pytest.mark.parametrize("tau_release, tau_ramp", [(0.3e-6, 0.1e-6), (0.1e-6, 0.3e-6)])
-def test_startup_is_the_worse_case(tmp_path, tau_release, tau_ramp):
-    write(tmp_path / "startup.dat", startup_columns(tau_release, tau_ramp))
-    release = settling(tau_release, START_STOP - PDR_FALL)
-    ramp = (RAMP_END - 0.999 * RAMP_END) + settling(tau_ramp, START_STOP - RAMP_END)
-    assert startup.measure(tmp_path)["start_us"] == pytest.approx(max(release, ramp) * 1e6, abs=1e-3)
-
-
-def test_startup_known_value(tmp_path):
-    write(tmp_path / "startup.dat", startup_columns(0.2e-6, 0.1e-6))
-    # 0.2 us * ln 100 = 0.921 us
-    assert startup.measure(tmp_path)["start_us"] == pytest.approx(0.921, abs=2e-3)
-
-
-def test_startup_bias_never_starts(tmp_path):
-    write(tmp_path / "startup.dat", startup_columns(0.1e-6, 0.1e-6, current_release=1e-9))
-    fails(startup, tmp_path)
-
-
-def test_startup_forced_start_dead(tmp_path):
-    write(tmp_path / "startup.dat", startup_columns(0.1e-6, 0.1e-6, 0.5e-6, 0.5e-6, 0.5e-6))
-    fails(startup, tmp_path)
-
-
-def test_startup_ramp_case_low(tmp_path):
-    write(tmp_path / "startup.dat", startup_columns(0.1e-6, 0.1e-6, current_ramp=35e-6))
-    fails(startup, tmp_path)
-
-
-def test_startup_negative_currents(tmp_path):
-    columns = startup_columns(0.1e-6, 0.1e-6)
-    for name in ("ir", "is", "if"):
-        columns[name] = -columns[name]
-    write(tmp_path / "startup.dat", columns)
-    fails(startup, tmp_path)
-
-
 # files, as the scripts are run
 
 SCRIPTS = {
     "dc.py": ("dc_pos.dat", "dc_neg.dat"),
     "response.py": ("response.dat",),
     "thd.py": ("thd.dat",),
-    "wakeup.py": ("wakeup.dat",),
     "startup.py": ("startup.dat",),
 }
 

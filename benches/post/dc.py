@@ -8,6 +8,11 @@ from measure import MeasureError, clock_falls, decibels, differential, read_data
 COLUMNS = ("time", "clk", "vinp", "vinn", "voutp", "voutn")
 AVERAGED = 10
 
+# The deck preloads each run at this fraction of its settled state. A working filter moves the two outputs
+# apart by about the remaining 2% of the input step, and at least a tenth of it within the gain limit.
+PRELOAD = 0.98
+LEAST_MOVE = 0.1 * (1 - PRELOAD)
+
 
 def samples(path):
     data = read_data(path, COLUMNS)
@@ -29,6 +34,14 @@ def measure(directory):
     vid_neg = np.mean(input_neg[-AVERAGED:])
     if vid_pos - vid_neg == 0:
         raise MeasureError("the two runs have the same input")
+
+    # a filter that holds its preload, with a phase stuck low, never closes the gap
+    moved = ((vod_pos - output_pos[0]) - (vod_neg - output_neg[0])) / (vid_pos - vid_neg)
+    if moved < LEAST_MOVE:
+        raise MeasureError(
+            f"the outputs moved {100 * moved:.3f}% of the input step from their preload, "
+            f"less than {100 * LEAST_MOVE:.1f}%, so the filter did not act on it"
+        )
 
     # change over the last ten cycles (design review R5)
     drift = []

@@ -9,7 +9,7 @@ from measure import MeasureError, clock_falls, decibels, differential, read_data
 
 COLUMNS = ("time", "clk", "vinp", "vinn", "voutp", "voutn")
 TONE = 500e3
-RECORD_START = 2e-6
+RECORD_START = 5e-6
 
 
 def amplitude(times, signal):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""THD of the thd testbench's 125 kHz tone from a coherent two-period record."""
+"""THD of the thd testbench's 125 kHz tone from a coherent two-period record, and the power over it."""
 
 import math
 
@@ -7,15 +7,14 @@ import numpy as np
 
 from measure import MeasureError, clock_falls, differential, read_data, report
 
-COLUMNS = ("time", "clk", "voutp", "voutn")
+COLUMNS = ("time", "clk", "voutp", "voutn", "vdda", "idda", "vddd", "iddd")
 TONE = 125e3
-RECORD_START = 7e-6
-RECORD_STOP = 23e-6
+RECORD_START = 5e-6
+RECORD_STOP = 21e-6
 PERIODS = 2
 
 
-def measure(directory):
-    data = read_data(directory / "thd.dat", COLUMNS)
+def harmonic_distortion(data):
     times = clock_falls(data)
     times = times[(times >= RECORD_START) & (times < RECORD_STOP)]
     if times.size < 2:
@@ -37,7 +36,25 @@ def measure(directory):
     harmonics = spectrum[2 * PERIODS : count // 2 + 1 : PERIODS].sum()
     if harmonics <= 0:
         raise MeasureError("no harmonic power at all")
-    return {"thd_dbc": 10 * math.log10(harmonics / fundamental)}
+    return 10 * math.log10(harmonics / fundamental)
+
+
+def power(data):
+    """Mean power drawn from both supplies over the record; a source's current is negative as it delivers."""
+    time = data["time"]
+    inside = (time >= RECORD_START) & (time <= RECORD_STOP)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("no supply samples in the record")
+    drawn = -(data["vdda"] * data["idda"] + data["vddd"] * data["iddd"])
+    mean = np.trapezoid(drawn[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    if mean <= 0:
+        raise MeasureError(f"the supplies deliver {mean:.3g} W, no power drawn")
+    return mean
+
+
+def measure(directory):
+    data = read_data(directory / "thd.dat", COLUMNS)
+    return {"thd_dbc": harmonic_distortion(data), "power_mw": 1000 * power(data)}
 
 
 if __name__ == "__main__":

@@ -1,0 +1,26 @@
+* Whole-filter testbench fixture: the macro, its supplies, clock, source and load; the sequencer comes from the deck
+
+.include design/capbanks.spice
+.include design/bqcore.spice
+.include design/biquad1.spice
+.include design/biquad2.spice
+.include design/pohlowpass.spice
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* 10 MHz clock with 1 ns edges through 50 ohm, rising through half swing at 0.5 ns + k 100 ns
+vclk clksource 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
+rclk clksource clk 50
+
+* the testbench drives inputp and inputn, each through 1 kohm
+rinp inputp vinp 1k
+rinn inputn vinn 1k
+
+* hold[4:0] = 20
+xdut vinp vinn voutp voutn vcm clk pd vddd 0 vddd 0 0 ready vdda vddd 0 pohlowpass
+
+* 1 pF of kit MIM on each output
+xloadp voutp 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36

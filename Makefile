@@ -26,10 +26,10 @@ test: rtl pytest
 # Each block's shortest bench at the crossings of passives against transistors, once, outside CI
 CROSSING_BENCHES = ota switch clockgen vcmgen startup stability pd sequencer response
 crossings: rtl
-	for corner in ss_cold_rc_low ff_hot_rc_high ss_hot; do \
+	@status=0; for corner in ss_cold_rc_low ff_hot_rc_high ss_hot; do \
 	  signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) \
-	    --out build/crossings/$$corner || exit 1; \
-	done
+	    --out build/crossings/$$corner || status=1; \
+	done; exit $$status
 
 # DC gain and offset over 100 mismatch samples at typical, outside CI
 mismatch: rtl

@@ -104,3 +104,60 @@ The last ten cycles of each dc run must move by less than 0.01% (design review R
 
 The figure stays listed in ``signoff/pending`` with its best figure. The gain and offset that the
 drift could move are 0.0001 dB and 0.005 mV at tt (default against tight tolerance).
+
+Shortest benches at the crossings
+---------------------------------
+
+``make crossings`` ran each block's shortest bench once at the three corners below (schematic, single
+runs, ``signoff sim signoff/crossings.toml ... --corner CORNER``) from the tree of this change. The
+ff_hot_low corner runs in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+     - ss_hot
+   * - OTA DC gain, swing per side, worst tail Vds
+     - 67.7 dB, 0.50 V, 0.176 V
+     - 69.0 dB, 0.50 V, 0.364 V
+     - 67.2 dB, 0.375 V, 0.224 V
+   * - unit transmission gate, largest on-resistance
+     - 490 ohm
+     - 173 ohm
+     - 315 ohm
+   * - clock non-overlap, advance
+     - 2.83 ns, 2.15 ns
+     - 1.75 ns, 1.21 ns
+     - 2.83 ns, 2.11 ns
+   * - vcm error, settling
+     - 5.6 mV, 0.47 us
+     - 28.0 mV, 0.66 us
+     - 10.6 mV, 0.51 us
+   * - bias start-up, start-up's share, st
+     - 1.18 us, 0.013%, 2.8 mV
+     - 1.80 us, 0.35%, 7.8 mV
+     - 1.32 us, 0.021%, 3.1 mV
+   * - worst phase margin, CM overshoot
+     - 63.1 deg, 0%
+     - no figure (see below)
+     - 65.9 deg, 0%
+   * - power-down current
+     - 0.0024 uA
+     - 0.098 uA
+     - 0.041 uA
+   * - sequencer edges to ready, five phases
+     - 22
+     - 22
+     - 22
+   * - gain at 500 kHz
+     - -3.041 dB
+     - -3.050 dB
+     - -3.046 dB
+
+At ff_hot_rc_high the stability bench gave no figure. Its clocked common-mode record still moved
+1.8 mV over its last p2 ends, which the post refuses as unsettled. The drift comes through the
+bench's 100 Mohm DC paths at 125 C, and the overshoot itself was not judged there. It stays listed in
+``signoff/pending`` (``crossings``). The bias start-up at ff, -40 C, 1.89 V with res high, the case that
+showed the start-up staying on, gave 1.60 us, a 0.17% share and st at 7 mV.

@@ -7,6 +7,9 @@ CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 
 BENCHES = dc response thd wakeup pd stability startup
 JOBS ?= 8
+# Six simulations at once in CI, five of them the filter's own. With ten at once on 8 cores a dc run took
+# 200 s against 141 s alone, so more parallel runs cost core time.
+CI_JOBS ?= 5
 
 # the filter's testbenches at typical, with the table of figures
 all: rtl
@@ -17,8 +20,8 @@ all: rtl
 # items. The crossings run beside the filter's own, whose last long runs leave cores idle.
 test: rtl pytest
 	@mkdir -p build; status=0; \
-	signoff run signoff/crossings.toml -j 2 > build/crossings.log 2>&1 & crossings=$$!; \
-	signoff run signoff/pohlowpass.toml || status=1; \
+	signoff run signoff/crossings.toml -j 1 > build/crossings.log 2>&1 & crossings=$$!; \
+	signoff run signoff/pohlowpass.toml -j $(CI_JOBS) || status=1; \
 	wait $$crossings || status=1; cat build/crossings.log; \
 	signoff run signoff/biquad1.toml || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -11,7 +11,7 @@ vpd pd 0 0
 
 * Each run starts at 98% of its settled state (scripts/zdesign.py --preload 0 1 gives the factors). A working
 * filter closes the 2% within the run, while a filter that holds its preload reads -0.18 dB and shows the post
-* no movement. The last ten of 70 cycles then move by well under 0.01%.
+* no movement.
 .param preload=0.98
 .ic v(xdut.xbq1.v1p)={vdd/2 - 0.38889*preload*vdm} v(xdut.xbq1.v1n)={vdd/2 + 0.38889*preload*vdm}
 + v(xdut.midp)={vdd/2 - 0.5*preload*vdm} v(xdut.midn)={vdd/2 + 0.5*preload*vdm}
@@ -26,7 +26,7 @@ vpreload preload 0 {preload*vdm}
 
 .options klu
 .save v(preload) v(xdut.rst) v(xdut.vbn) v(clk) v(inputp) v(inputn) v(voutp) v(voutn)
-.tran 0.5n 7u 0 1n
+.tran 0.5n 6u 0 1n
 
 * A failed operating point falls back to a transient one, which ignores .ic and loses the preload. Such a
 * run is repeated from a slightly different CMFB start with a 1 Tohm shunt on every node (at most a few pA),

@@ -1,4 +1,4 @@
-* Timepoints at the clock edges, for every deck with live logic
+* Timepoints at the clock edges, for every deck with live logic or the clock generator
 
 * The kit's flops have almost no capacitance on their internal nodes. With the benches' 1 ns largest step, a
 * step that spans a clock edge can settle a latch in the wrong state, and ngspice's truncation-error test

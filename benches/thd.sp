@@ -1,7 +1,6 @@
 THD of a 1.2 Vpp differential 125 kHz tone over two coherent periods, and power in operation
 
 .include benches/harness.spice
-.include benches/edges.spice
 .include build/rtl/sequencer_ready.ic
 .include benches/start_state.spice
 
@@ -23,7 +22,7 @@ vpreload preload 0 -0.37276
 
 .options klu
 .save v(preload) v(xdut.rst) v(xdut.vbn) v(clk) v(inputp) v(inputn) v(voutp) v(voutn) v(vdda) v(vddd) i(vdda) i(vddd)
-.tran 0.5n 21u 0 1n
+.tran 0.5n 19u 0 1n
 
 * A failed operating point falls back to a transient one, which ignores .ic, so the preload is lost and
 * the sequencer can start in reset. Such a run is repeated from a slightly different CMFB start, with

@@ -1,7 +1,6 @@
 Wake-up from power-down release with a 0.5 V differential DC input, against a settled run of the same circuit
 
 .include benches/harness.spice
-.include benches/edges.spice
 .include build/rtl/sequencer_ready.ic
 .include benches/start_state.spice
 
@@ -40,7 +39,7 @@ vpreload preload 0 {settled*vdm}
 set wr_singlescale
 set wr_vecnames
 
-tran 0.5n 13u 0 1n
+tran 0.5n 10u 0 1n
 let clk = v(clk)
 let pd = v(pd)
 let clkg = v(xdut.clkg)

@@ -12,61 +12,26 @@ ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "post"
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(POST))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import dc  # noqa: E402
 import measure  # noqa: E402
+from waveforms import CM, FIRST_FALL, PERIOD, STEP, VDD, clock, held_output, split, time_axis  # noqa: E402
 import response  # noqa: E402
 import thd  # noqa: E402
 
-VDD = 1.8
-CM = 0.9
-PERIOD = 100e-9
-STEP = 0.5e-9
-FIRST_FALL = 50.5e-9
 
 
 # synthetic waveforms
 
-def time_axis(stop, step=STEP):
-    return np.arange(0, stop + step / 2, step)
-
-
-def clock(time):
-    """pulse(0 vdd 0 1n 1n 49n 100n): rises through half swing at 0.5 ns, falls at 50.5 ns."""
-    phase = np.mod(time, PERIOD)
-    return VDD * np.interp(phase, [0, 1e-9, 50e-9, 51e-9, PERIOD], [0, 1, 1, 0, 0])
-
-
 def fall_times(stop):
     return np.arange(FIRST_FALL, stop, PERIOD)
-
-
-def held_output(time, held, transfer=lambda value, when: 0.5 * value):
-    """An integrator output that holds while clk is high and moves while it is low.
-
-    Cycle n holds held(t_fall) from 2 ns after the rising edge to 2 ns after the falling
-    edge, then moves to transfer(value, t_fall) for the rest of the low phase, so the
-    rising edge sees a different value from the falling edge.
-    """
-    cycles = np.arange(int(time[-1] / PERIOD) + 2)
-    falls = cycles * PERIOD + FIRST_FALL
-    holding = held(falls)
-    moving = transfer(holding, falls)
-    points = np.column_stack(
-        [cycles * PERIOD + 2.5e-9, falls + 2e-9, falls + 6e-9, (cycles + 1) * PERIOD + 1.5e-9]
-    ).ravel()
-    values = np.column_stack([holding, holding, moving, moving]).ravel()
-    return np.interp(time, points, values)
 
 
 def write(path, columns):
     names = list(columns)
     table = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
     np.savetxt(path, table, fmt="%.15e", header=" ".join(names), comments="")
-
-
-def split(differential, common=CM):
-    return common + differential / 2, common - differential / 2
 
 
 def filter_columns(time, source, output, output_common=CM + 0.03):
@@ -91,7 +56,7 @@ def fails(measurement, directory):
 
 # dc
 
-DC_STOP = 7e-6
+DC_STOP = 6e-6
 DC_LAST_FALL = fall_times(DC_STOP)[-1]
 
 
@@ -101,7 +66,7 @@ def dc_columns(source, level, drift=0.0, start=None):
     start = dc.PRELOAD * level if start is None else start
 
     def held(when):
-        settling = (start - level) * np.exp(-when / 0.25e-6)
+        settling = (start - level) * np.exp(-when / 0.2e-6)
         return level * (1 - drift * (DC_LAST_FALL - when) / (10 * PERIOD)) + settling
 
     return filter_columns(time, np.full_like(time, source), held_output(time, held))
@@ -215,7 +180,7 @@ THD_TONE = 125e3
 HARMONICS = {1: 0.6, 2: 6e-4, 3: 3e-4, 4: 1.5e-4}
 
 
-def thd_columns(stop=21e-6, transfer=lambda value, when: value + 0.2 * value**2, analog_ma=1.5, digital_ma=0.2):
+def thd_columns(stop=19e-6, transfer=lambda value, when: value + 0.2 * value**2, analog_ma=1.5, digital_ma=0.2):
     time = time_axis(stop)
     source = 0.6 * np.sin(2 * math.pi * THD_TONE * time)
 
@@ -223,13 +188,13 @@ def thd_columns(stop=21e-6, transfer=lambda value, when: value + 0.2 * value**2,
         phase = 2 * math.pi * THD_TONE * when
         tone = sum(amplitude * np.cos(order * phase + 0.2 * order) for order, amplitude in HARMONICS.items())
         spurious = 1e-3 * np.cos(2.5 * phase)  # between harmonics, not counted
-        return tone + spurious + 0.02 + np.where(when < 5e-6, 0.2, 0)
+        return tone + spurious + 0.02 + np.where(when < 3e-6, 0.2, 0)
 
     columns = filter_columns(time, source, held_output(time, held, transfer))
 
     # supply currents as ngspice gives them (negative while a source delivers), with a start-up surge
     # before the record and clock spikes in it
-    surge = np.where(time < 4e-6, 5e-3, 0)
+    surge = np.where(time < 2.5e-6, 5e-3, 0)
     spikes = np.where(np.mod(time, PERIOD) < 2e-9, 1e-3, 0) - 2e-3 / 98 * np.where(np.mod(time, PERIOD) >= 2e-9, 1, 0)
     columns["vdda"] = np.full_like(time, VDD)
     columns["idda"] = -(analog_ma * 1e-3 + surge)
@@ -254,7 +219,7 @@ def test_thd_rising_edge_gives_another_value(tmp_path):
 
 
 def test_thd_record_not_two_whole_periods(tmp_path):
-    write(tmp_path / "thd.dat", thd_columns(stop=19e-6))
+    write(tmp_path / "thd.dat", thd_columns(stop=17e-6))
     fails(thd, tmp_path)
 
 

@@ -12,15 +12,12 @@ ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "post"
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(POST))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
+from waveforms import CM, FIRST_FALL, PERIOD, STEP, VDD, clock, held_output, split, time_axis  # noqa: E402
 import wakeup  # noqa: E402
 
-VDD = 1.8
-CM = 0.9
-PERIOD = 100e-9
-STEP = 0.5e-9
-FIRST_FALL = 50.5e-9
 WAKE_STOP = 13e-6
 SETTLED_STOP = 3e-6
 RELEASE = 0.5675e-6  # pd falls from 0.567 us over 1 ns
@@ -30,41 +27,9 @@ READY = FIRST_EDGE + 21 * PERIOD + 0.4e-9  # 0.4 ns after the 22nd edge
 
 # synthetic waveforms
 
-def time_axis(stop, step=STEP):
-    return np.arange(0, stop + step / 2, step)
-
-
-def clock(time):
-    """pulse(0 vdd 0 1n 1n 49n 100n): rises through half swing at 0.5 ns, falls at 50.5 ns."""
-    phase = np.mod(time, PERIOD)
-    return VDD * np.interp(phase, [0, 1e-9, 50e-9, 51e-9, PERIOD], [0, 1, 1, 0, 0])
-
-
 def edge(time, at, rising):
     level = np.clip((time - at) / 1e-9 + 0.5, 0, 1)
     return VDD * (level if rising else 1 - level)
-
-
-def held_output(time, held, transfer=lambda value, when: 0.5 * value):
-    """An integrator output that holds while clk is high and moves while it is low.
-
-    Cycle n holds held(t_fall) from 2 ns after the rising edge to 2 ns after the falling
-    edge, then moves to transfer(value, t_fall) for the rest of the low phase, so the
-    rising edge sees a different value from the falling edge.
-    """
-    cycles = np.arange(int(time[-1] / PERIOD) + 2)
-    falls = cycles * PERIOD + FIRST_FALL
-    holding = held(falls)
-    moving = transfer(holding, falls)
-    points = np.column_stack(
-        [cycles * PERIOD + 2.5e-9, falls + 2e-9, falls + 6e-9, (cycles + 1) * PERIOD + 1.5e-9]
-    ).ravel()
-    values = np.column_stack([holding, holding, moving, moving]).ravel()
-    return np.interp(time, points, values)
-
-
-def split(differential, common=CM):
-    return common + differential / 2, common - differential / 2
 
 
 def wake_columns(held, ready_at=READY, stop=WAKE_STOP):

@@ -9,8 +9,8 @@ from measure import MeasureError, clock_falls, differential, read_data, report
 
 COLUMNS = ("time", "clk", "voutp", "voutn", "vdda", "idda", "vddd", "iddd")
 TONE = 125e3
-RECORD_START = 5e-6
-RECORD_STOP = 21e-6
+RECORD_START = 3e-6
+RECORD_STOP = 19e-6
 PERIODS = 2
 
 

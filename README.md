@@ -80,7 +80,9 @@ Yosys (with read_slang) and the sky130A kit under `$PDK_ROOT`. Python 3.11 with 
 | command | what it does |
 |---|---|
 | `make` | builds the sequencer netlist and runs the filter's testbenches at the typical corner, printing the table of figures |
-| `make test` | what CI runs (`.ci/run` calls it): builds from source, runs the measurement tests, runs `signoff run` on `signoff/pohlowpass.toml` and prints the open items |
+| `make test` | what CI runs (`.ci/run` calls it): builds from source, runs the measurement tests, runs `signoff run` on `signoff/pohlowpass.toml`, `signoff/crossings.toml` and `signoff/biquad1.toml`, and prints the open items |
+| `make crossings` | each block's shortest bench once at the crossings of `signoff/crossings.toml`, outside CI (results in `doc/corners.rst`) |
+| `make mismatch` | the dc bench at tt over 100 mismatch samples, outside CI |
 
 `signoff run` ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
@@ -135,20 +137,21 @@ After pd falls the bias starts, vcm recharges and the clock runs again. The sequ
 release in two stages and keeps rst high for hold cycles, then releases the integrators and raises
 ready. The output then follows the filter's step response.
 
-## Limitations of this first cut
+## Limitations
 
 Nothing is drawn yet, so every figure is from the schematic with estimated wire loads. The Python
-model, the sequencer's own bench, reset test and flow, the planted faults, the datasheet and the
+model, the sequencer's own logic bench, reset test and flow, the planted faults, the datasheet and the
 self-test are not built, and `signoff/pending` lists each of them.
 
-vcm comes from a plain resistor divider of about 25 uA. The switches that sample onto vcm pull it away
-from vdda/2, by 11 mV at tt and 25 mV at ff_hot in the vcmgen bench, with spikes at the phase edges that
-settle within the phase. The filter's rows are met with this error, which moves only the common mode, but
-a stage that uses vcm as its own reference sees it.
+vcm comes from a plain resistor divider of about 25 uA. In the vcmgen bench, whose sampled nodes are
+fixed sources at vdda/2 +-0.3 V, the switches pull vcm away from vdda/2 by 11 mV at tt and 25 mV at
+ff_hot, with spikes at the phase edges that settle within the phase. The filter's rows are met with
+this error, which moves only the common mode, but a stage that uses vcm as its own reference sees it.
+No whole-filter run prints vcm yet.
 
-The OTA's output swing at fast, 125 C and 1.71 V is 0.35 V per side in the OTA bench, exactly the
-budget at its 25 mV step, so that crossing has no swing margin left. Its THD there is still well
-inside the limit.
+The dc bench's last ten cycles move by up to 0.0185% in the mismatch samples, against the 0.01% that
+the design review asked for. At the default solver tolerance most of it is ngspice's own wobble of
+about 30 uV (`doc/corners.rst`).
 
 ## Files
 
@@ -160,4 +163,4 @@ inside the limit.
 | `benches/` | ngspice testbenches, and the measurement scripts under `benches/post/` |
 | `signoff/` | sign-off configuration, the copy of the locked limits, and the open items |
 | `tests/` | tests of the measurement code, with their input files under `tests/cases/` |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures, and corners, crossings and bench numerics |

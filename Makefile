@@ -7,9 +7,9 @@ CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 
 BENCHES = dc response thd wakeup pd stability startup
 JOBS ?= 8
-# Six simulations at once in CI, five of them the filter's own. With ten at once on 8 cores a dc run took
-# 200 s against 141 s alone, so more parallel runs cost core time.
-CI_JOBS ?= 5
+# Four simulations at once in CI, three of them the filter's own. With ten at once on 8 cores a dc run took
+# 200 s against 141 s alone and with six 177 s, so more parallel runs cost core time.
+CI_JOBS ?= 3
 
 # the filter's testbenches at typical, with the table of figures
 all: rtl

@@ -5,7 +5,6 @@
 .include design/biquad1.spice
 .include design/biquad2.spice
 .include design/pohlowpass.spice
-.include benches/edges.spice
 
 * supplies
 vdda vdda 0 {vdd}

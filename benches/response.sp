@@ -2,6 +2,7 @@ Gain at 500 kHz from a transient tone, output sampled at each falling edge of cl
 
 .include benches/fixture.spice
 .include benches/sequencer_held.spice
+.include benches/edges.spice
 .include benches/start_state.spice
 
 * 1.2 Vpp differential at 500 kHz, starting at phase zero with the filter preloaded to its steady state
@@ -32,8 +33,8 @@ vpreload preload 0 0.02234
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let vbn_op = v(xdut.vbn)
+tran 0.5n 1n 0 1n
+let vbn_op = v(xdut.vbn)[0]
 set cmfb = $&vbn_op
 repeat 3
   alterparam cmfb_start = $cmfb

@@ -1,6 +1,7 @@
 THD of a 1.2 Vpp differential 125 kHz tone over two coherent periods, and power in operation
 
 .include benches/harness.spice
+.include benches/edges.spice
 .include build/rtl/sequencer_ready.ic
 .include benches/start_state.spice
 
@@ -31,8 +32,8 @@ vpreload preload 0 -0.37276
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let vbn_op = v(xdut.vbn)
+tran 0.5n 1n 0 1n
+let vbn_op = v(xdut.vbn)[0]
 set cmfb = $&vbn_op
 repeat 3
   alterparam cmfb_start = $cmfb

@@ -1,6 +1,7 @@
 Wake-up from power-down release with a 0.5 V differential DC input, against a settled run of the same circuit
 
 .include benches/harness.spice
+.include benches/edges.spice
 .include build/rtl/sequencer_ready.ic
 .include benches/start_state.spice
 
@@ -51,8 +52,8 @@ wrdata wakeup.dat clk pd clkg voutp voutn rst ready
 
 alterparam settled=1
 reset
-op
-let vbn_op = v(xdut.vbn)
+tran 0.5n 1n 0 1n
+let vbn_op = v(xdut.vbn)[0]
 set cmfb = $&vbn_op
 repeat 3
   alterparam cmfb_start = $cmfb

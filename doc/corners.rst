@@ -57,23 +57,27 @@ simulations.
    * - Bench
      - Old
      - New
-     - Figures, old and new
-     - CPU time, old and new
+     - Figures at tt, old and new
+     - Run time, old and new
    * - dc
      - 5 us a polarity, exact preload, synthesised sequencer in its ready state, default solver
-     - 7 us a polarity, 98% preload, sequencer held by a tie cell, KLU
-     - gain -0.00776 and -0.00756 dB, offset 0.0015 and -0.0049 mV, drift 0.0075 and 0.0069%
-     - 238 s and 141 s for both polarities
+     - 6 us a polarity, 98% preload, sequencer held by a tie cell, KLU, clock-edge breakpoints
+     - gain -0.00776 and -0.00907 dB, offset 0.0015 and 0.0000 mV, drift 0.0075 and 0.0051%
+     - 238 s and 144 s for both polarities
    * - thd
      - record 7 to 23 us, default solver
-     - record 5 to 21 us, KLU
-     - THD -82.8 dBc (CI run of 635ad2e) and -84.1 dBc, power 3.05 and 3.047 mW
-     - about 370 s a run, machine shared
+     - record 3 to 19 us, KLU, clock-edge breakpoints
+     - THD -82.8 dBc (CI run of 635ad2e) and -84.5 dBc, power 3.05 and 3.040 mW
+     - about 450 s a run with two other simulations beside it
    * - response
      - 8 us, fit from 2 us, synthesised sequencer
-     - 9 us, fit from 5 us, sequencer held by a tie cell, KLU
-     - see the CI run in the README
-     -
+     - 9 us, fit from 5 us, sequencer held by a tie cell, KLU, clock-edge breakpoints
+     - -3.032 dB (CI run of 635ad2e) and -3.039 dB
+     - 106 s at ff_hot
+
+The new dc and thd figures are from the design with the OTA and bias repairs, so they also carry
+those changes (0.0013 dB of gain at tt). The first new dc run, before those repairs and without the
+breakpoints (7 us a polarity), gave -0.00756 dB, -0.0049 mV and 0.0069% in 141 s.
 
 The dc bench with a 2 ns largest step gave -0.00710 dB and 0.0028% drift for no saving of time, so the
 1 ns step stays. With ``reltol=1e-4`` it gave -0.00746 dB and 0.00098% drift in 2.3 times the CPU time,
@@ -109,8 +113,8 @@ Shortest benches at the crossings
 ---------------------------------
 
 ``make crossings`` ran each block's shortest bench once at the three corners below (schematic, single
-runs, ``signoff sim signoff/crossings.toml ... --corner CORNER``) from the tree of this change. The
-ff_hot_low corner runs in CI.
+runs, ``signoff sim signoff/crossings.toml ... --corner CORNER``) from the tree of commit 717b155,
+before the clock-edge breakpoints reached the response bench's deck. The ff_hot_low corner runs in CI.
 
 .. list-table::
    :header-rows: 1
@@ -160,4 +164,5 @@ At ff_hot_rc_high the stability bench gave no figure. Its clocked common-mode re
 1.8 mV over its last p2 ends, which the post refuses as unsettled. The drift comes through the
 bench's 100 Mohm DC paths at 125 C, and the overshoot itself was not judged there. It stays listed in
 ``signoff/pending`` (``crossings``). The bias start-up at ff, -40 C, 1.89 V with res high, the case that
-showed the start-up staying on, gave 1.60 us, a 0.17% share and st at 7 mV.
+showed the start-up staying on, gave 1.60 us, a 0.17% share and st at 7 mV (``signoff sim
+signoff/crossings.toml startup --corner ff_hot_rc_high --at temp=-40``, run while designing).

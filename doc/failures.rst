@@ -103,3 +103,13 @@ The OTA swung only 0.325 V per side at ss, 125 C, 1.71 V with res low, because t
 raises every overdrive as mobility falls. The NMOS cascodes were widened (162/0.75) and the bias's
 cascode levels moved, which gives 0.375 V there and 0.40 V at ff at the same temperature and supply.
 The OTA's DC gain fell by 1.3 to 2.5 dB, to 67.2 dB or more.
+
+Skipped phase at ff_hot
+-----------------------
+
+The first CI run with the faster benches read -3.62 dB at 500 kHz at ff_hot. Its output held the same
+value on two clock falls at 4.9 us, a transfer that never happened, and then rang back. Only the
+sequencer's decks had the clock-edge breakpoints then. The phases were not saved, so the skipped phase
+was not seen directly, but the same deck with the breakpoints reads -3.031 dB at ff_hot, and we take it
+to be the flops' numerical fault in the clock generator's gates. Every whole-filter deck now takes the
+breakpoints from the fixture.

@@ -56,7 +56,7 @@ def fails(measurement, directory):
 
 # dc
 
-DC_STOP = 6e-6
+DC_STOP = 5e-6
 DC_LAST_FALL = fall_times(DC_STOP)[-1]
 
 
@@ -66,7 +66,7 @@ def dc_columns(source, level, drift=0.0, start=None):
     start = dc.PRELOAD * level if start is None else start
 
     def held(when):
-        settling = (start - level) * np.exp(-when / 0.2e-6)
+        settling = (start - level) * np.exp(-when / 0.15e-6)
         return level * (1 - drift * (DC_LAST_FALL - when) / (10 * PERIOD)) + settling
 
     return filter_columns(time, np.full_like(time, source), held_output(time, held))

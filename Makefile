@@ -7,9 +7,10 @@ CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 
 BENCHES = dc response thd wakeup pd stability startup
 JOBS ?= 8
-# Four simulations at once in CI, three of them the filter's own. With ten at once on 8 cores a dc run took
-# 200 s against 141 s alone and with six 177 s, so more parallel runs cost core time.
-CI_JOBS ?= 3
+# Three simulations at once in CI, two of them the filter's own. With ten at once on 8 cores a dc run took
+# 200 s against 141 s alone, and with four at once CI took 152 core-minutes, so more parallel runs cost
+# core time that a 2-core machine does not have.
+CI_JOBS ?= 2
 
 # the filter's testbenches at typical, with the table of figures
 all: rtl

@@ -61,9 +61,10 @@ simulations.
      - Run time, old and new
    * - dc
      - 5 us a polarity, exact preload, synthesised sequencer in its ready state, default solver
-     - 6 us a polarity, 98% preload, sequencer held by a tie cell, KLU, clock-edge breakpoints
-     - gain -0.00776 and -0.00907 dB, offset 0.0015 and 0.0000 mV, drift 0.0075 and 0.0051%
-     - 238 s and 144 s for both polarities
+     - 5 us a polarity, 98% preload, sequencer held by a tie cell, KLU
+     - gain -0.00776 and -0.00854 dB, offset 0.0015 and -0.0005 mV, drift 0.0075 and 0.026% (the new
+       figures from the CI run of 413cf5d)
+     - 238 s alone, and about 135 s in that CI run
    * - thd
      - record 7 to 23 us, default solver
      - record 3 to 19 us, KLU, clock-edge breakpoints
@@ -76,8 +77,12 @@ simulations.
      - 106 s at ff_hot
 
 The new dc and thd figures are from the design with the OTA and bias repairs, so they also carry
-those changes (0.0013 dB of gain at tt). The first new dc run, before those repairs and without the
-breakpoints (7 us a polarity), gave -0.00756 dB, -0.0049 mV and 0.0069% in 141 s.
+those changes. The first new dc run, before those repairs (7 us a polarity), gave -0.00756 dB,
+-0.0049 mV and 0.0069% in 141 s, and with the repairs and clock-edge breakpoints at 6 us a polarity
+-0.00907 dB, 0.0000 mV and 0.0051% in 144 s. The dc bench has no breakpoints: it measures a settled
+state, where every transfer carries no net charge, so one skipped phase late in the run moves nothing.
+The 5 us runs were chosen to bring CI within its 150 core-minutes, at the cost of the drift figure
+below.
 
 The dc bench with a 2 ns largest step gave -0.00710 dB and 0.0028% drift for no saving of time, so the
 1 ns step stays. With ``reltol=1e-4`` it gave -0.00746 dB and 0.00098% drift in 2.3 times the CPU time,
@@ -105,9 +110,13 @@ The last ten cycles of each dc run must move by less than 0.01% (design review R
    * - 3
      - the same deck with ``reltol=1e-4``, at tt only
      - 0.00098% at tt, at 2.3 times the CPU time, which 23 runs in CI can't afford
+   * - in CI
+     - 5 us runs from the 98% preload (CI run of 413cf5d), for CI's core time
+     - 0.043%, every sample over 0.01%, and 0.023 to 0.026% at the three corners
 
-The figure stays listed in ``signoff/pending`` with its best figure. The gain and offset that the
-drift could move are 0.0001 dB and 0.005 mV at tt (default against tight tolerance).
+The figure stays listed in ``signoff/pending`` with its best figure. Between the default and the tight
+tolerance the gain moved by 0.0001 dB and the offset by 0.005 mV at tt, and between 5 and 6 us runs
+the gain at tt by 0.0005 dB, against the 0.15 dB limit.
 
 Shortest benches at the crossings
 ---------------------------------

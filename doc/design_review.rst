@@ -58,8 +58,9 @@ First review
      - Only +0.5 V and -0.5 V, each preloaded by ``.ic`` near its settled integrator states from
        ``scripts/zdesign.py --preload``. Offset is half the sum of the two outputs.
      - The dc bench prints ``dc_drift_pct``, the output's change over its last ten cycles, which
-       must stay under 0.01%. In the CI run it was 0.0075% at tt, 0.0035% at ss_cold and 0.0053% at
-       ff_hot, but up to 0.024% in 5 of the 20 mismatch samples, which stands in the pending list.
+       should stay under 0.01%. It does not: in the CI run it was 0.023 to 0.026% at the corners and up
+       to 0.043% over the 20 mismatch samples with the 5 us runs that CI's core time allows, and it
+       stands in the pending list with its attempts in ``doc/corners.rst``.
    * - R6
      - CI time left out the faults and the flows.
      - serious

@@ -28,48 +28,65 @@ yet.
 
 Every figure below is from the schematic (nothing is drawn yet), the worst over the corners tt
 (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C), or over 20 mismatch
-samples at tt where a row says so. They come from the CI run of commit 635ad2e on 2026-12-23
-(`.ci/run` in a fresh clone, `signoff run signoff/pohlowpass.toml`, which writes
-`build/signoff/pohlowpass/spec/table.md`). That run ended SIGNOFF OPEN: every row with a bench was met,
-and the rows without one stand in `signoff/pending`.
+samples at tt where a row says so. They come from the CI run of commit 413cf5d on 2026-12-23
+(`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run` on each configuration and
+leaves `build/signoff/NAME/spec/table.md`). That run ended SIGNOFF OPEN for the filter and for
+biquad1 and SIGNOFF PASS for the crossings: every row with a bench was met, and the rows without one
+stand in `signoff/pending`.
 
 | row | limit | worst | where | at tt |
 |---|---|---|---|---|
-| DC gain from +-0.5 V | within +-0.15 dB | -0.011 dB | ff_hot | -0.008 dB |
-| DC gain under mismatch, mean and 3 sigma | within +-0.15 dB | -0.017 dB | tt, 20 samples | |
-| output offset, mean and 3 sigma | within +-20 mV | -10.6 mV | tt, 20 samples | |
-| gain at 500 kHz | -3 dB +-0.5 dB | -3.052 dB | ss_cold | -3.032 dB |
-| THD, 1.2 Vpp at 125 kHz | -60 dBc or better | -75.6 dBc | ss_cold | -82.8 dBc |
-| THD at ff, 125 C, 1.71 V (own row) | -60 dBc or better | -75.3 dBc | that crossing | |
-| wake-up from power-down release | 12 us or less | 7.05 us | ss_cold | 6.95 us |
-| power-down supply current | 5 uA or less | 0.098 uA | ff_hot | 0.003 uA |
-| power | 6 mW or less at tt | 3.05 mW | tt | 3.05 mW |
-| OTA phase margin, worst phase | 60 deg or more | 64.0 deg | tt | 64.0 deg |
+| DC gain from +-0.5 V | within +-0.15 dB | -0.011 dB | ff_hot | -0.009 dB |
+| DC gain under mismatch, mean and 3 sigma | within +-0.15 dB | -0.019 dB | tt, 20 samples | |
+| output offset, mean and 3 sigma | within +-20 mV | 7.7 mV | tt, 20 samples | |
+| gain at 500 kHz | -3 dB +-0.5 dB | -3.070 dB | ss_cold | -3.040 dB |
+| THD, 1.2 Vpp at 125 kHz | -60 dBc or better | -73.9 dBc | ss_cold | -84.5 dBc |
+| THD at 125 C and 1.71 V, fast and slow (own row) | -60 dBc or better | -76.5 dBc | ff, 125 C, 1.71 V | |
+| wake-up from power-down release | 12 us or less | 5.58 us | every corner | 5.58 us |
+| power-down supply current | 5 uA or less | 0.098 uA | ff_hot | 0.007 uA |
+| power | 6 mW or less at tt | 3.04 mW | tt | 3.04 mW |
+| OTA phase margin, worst of eight loops | 60 deg or more | 64.7 deg | ss_cold | 65.1 deg |
 | CMFB overshoot after a vcm step | 20% or less | 0% | every corner | 0% |
-| bias start-up | 2 us or less | 1.11 us | ss_cold | 0.92 us |
+| bias start-up | 2 us or less | 1.73 us | ss_cold | 1.47 us |
+| sequencer edges from release to ready (own row) | exactly 22 | 22 | every corner, five phases | 22 |
+| OTA swing at 125 C and 1.71 V, fast and slow (own row) | 0.35 V or more | 0.375 V | ss, 125 C, 1.71 V | |
 | model against transistors at 500 kHz | within +-0.3 dB | not built | | |
 | dynamic range from the model (stretch) | 66 dB or more | not built | | |
-| sequencer bench, reset test, routing, slack | | not built | | |
+| sequencer logic bench, reset test, routing, slack | | not built | | |
 
 The ideal z-domain design gives -3.001 dB at 500 kHz and -46.1 dB at 2 MHz. A 2 MHz tone run the same
-way as the response bench (a copy of it, at tt, while designing) gave -46.2 dB, so the filter rejects
-four times its corner frequency by 46 dB.
+way as the response bench (a copy of it, at tt, on the first cut while designing) gave -46.2 dB, so
+the filter rejects four times its corner frequency by 46 dB. That run was not repeated on this design.
 
-The block testbenches print at every corner and gate nothing. In the same run the OTA had 69.5 dB of
-DC gain or more, 0.27 V or more across its tail and 0.425 V of swing per side (0.35 V at fast, 125 C and
-1.71 V), the unit transmission gate 490 ohm at most, the clock generator 1.76 ns of non-overlap and
-1.20 ns of advance at ff_hot, and vcm settled in 0.59 us.
+The block testbenches print at every corner and gate nothing. In the same run the OTA had 67.8 dB of
+DC gain or more, 0.19 V or more across its tail and 0.475 V of swing per side, the unit transmission
+gate 490 ohm at most, the clock generator 1.76 ns of non-overlap and 1.20 ns of advance at ff_hot, and
+vcm settled in 0.59 us.
 
-CI took 41 minutes of wall time and 242 core-minutes on 8 cores in that run, which shared the machine
-with two other simulations. A second CI run, of commit 1dabfe1 in a fresh clone with the machine to
-itself, gave the same figures in 34.5 minutes and 218 core-minutes. Both are above the 30 minutes that
-CI aims at. The dc bench's 23 runs (3 corners and 20 mismatch samples) take about half of it, and the
-THD run at fast, 125 C and 1.71 V starts last and runs alone for its last 7 minutes.
+CI_TIME_PARAGRAPH
 
-ngspice noted that some operating points (in the dc, response, thd, stability and vcmgen benches) were
-reached only through its transient fallback. In the preloaded benches the standalone .op that reads vbn
-is one of them. Each preloaded run checks that its output started at the preload with rst low, and
-repeats or gives no figure otherwise (see `doc/failures.rst`).
+## Testbenches
+
+Every filter bench drives the inputs through 1 kohm per side at a 0.9 V common mode and the clock with
+1 ns edges through 50 ohm, loads each output with 1 pF of kit MIM and ties hold to 20
+(`benches/fixture.spice`). The dc, response and thd benches start from the ideal z-domain state of
+their input (`scripts/zdesign.py --preload`), check that each run started there with rst low, and
+repeat or give no figure otherwise. The dc bench starts 2% short of the settled state, so a filter
+that holds its preload reads -0.18 dB and its post refuses it. In the dc and response benches the
+sequencer does not act, and a kit tie cell holds it in its ready state
+(`benches/sequencer_held.spice`). The thd bench, which also gives the power, keeps every block. The
+wakeup bench judges its 1% band against a second run of the same circuit that starts settled.
+
+The kit's flops and the clock generator's gates can settle in the wrong state when one 1 ns solver
+step spans a clock edge, so the decks in which logic acts or a skipped phase would show
+(response, thd, wakeup, sequencer) place breakpoints over every clock edge
+(`benches/edges.spice`). The sequencer bench counts the gated-clock edges from release to ready at
+five release phases at every corner, and the count must be exactly 22.
+
+Crossings that the ranges allow and no locked corner covers are corners of
+`signoff/crossings.toml`: THD and OTA swing at 125 C and 1.71 V with res and cap low, for fast and for
+slow transistors, run in CI. `make crossings` runs each block's shortest bench at every crossing once
+(`doc/corners.rst`).
 
 ## Use
 

@@ -7,10 +7,10 @@ CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 
 BENCHES = dc response thd wakeup pd stability startup
 JOBS ?= 8
-# Three simulations at once in CI, two of them the filter's own. With ten at once on 8 cores a dc run took
-# 200 s against 141 s alone, and with four at once CI took 152 core-minutes, so more parallel runs cost
-# core time that a 2-core machine does not have.
-CI_JOBS ?= 2
+# Simulations at once in CI: the filter's own on all cores but two, beside the crossings' one. At up to
+# one simulation a core a dc run takes about 130 s, as alone; with ten at once on 8 cores it took 200 s.
+# A 2-core machine runs one of each.
+CI_JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 3 ]; then echo $$((n - 2)); else echo 1; fi)
 
 # the filter's testbenches at typical, with the table of figures
 all: rtl

@@ -26,7 +26,7 @@ vpreload preload 0 {preload*vdm}
 
 .options klu
 .save v(preload) v(xdut.rst) v(xdut.vbn) v(clk) v(inputp) v(inputn) v(voutp) v(voutn)
-.tran 0.5n 5u 0 1n
+.tran 0.5n 5u 0 2n
 
 * A failed operating point falls back to a transient one, which ignores .ic and loses the preload. Such a
 * run is repeated from a slightly different CMFB start with a 1 Tohm shunt on every node (at most a few pA),

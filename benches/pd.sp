@@ -7,7 +7,7 @@ vinputn inputn 0 0.9
 vpd pd 0 {vddd}
 
 .save i(vdda) i(vddd)
-.tran 1n 2u 0 1n
+.tran 1n 2u 0 2n
 
 .control
 set wr_singlescale

@@ -21,7 +21,7 @@ vpd pd 0 pwl(0 {vddd} {(release_ns - 0.5) * 1e-9} {vddd} {(release_ns + 0.5) * 1
 
 * ready is due on the edge at 2.2005 us; each run goes two edges further, so a late count still reads
 .save v(pd) v(clkg) v(ready)
-.tran 0.5n 2.45u 0 1n
+.tran 0.5n 2.45u 0 2n
 
 * The releases come 5 to 45 ns after the falling clock edge. A release while clk is high raises clkg at
 * once, within the flops' recovery time of that edge, so every release lies in the low half, at least 5 ns

@@ -40,7 +40,7 @@ vpreload preload 0 {settled*vdm}
 set wr_singlescale
 set wr_vecnames
 
-tran 0.5n 10u 0 1n
+tran 0.5n 10u 0 2n
 let clk = v(clk)
 let pd = v(pd)
 let clkg = v(xdut.clkg)
@@ -58,7 +58,7 @@ set cmfb = $&vbn_op
 repeat 3
   alterparam cmfb_start = $cmfb
   reset
-  tran 0.5n 3u 0 1n
+  tran 0.5n 3u 0 2n
   let reset_seen = vecmax(v(xdut.rst))
   let preload_error = abs(v(voutp)[0] - v(voutn)[0] - v(preload)[0])
   let missed = (reset_seen gt 0.5) or (preload_error gt 1e-3)

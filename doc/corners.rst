@@ -84,10 +84,77 @@ state, where every transfer carries no net charge, so one skipped phase late in 
 The 5 us runs were chosen to bring CI within its 150 core-minutes, at the cost of the drift figure
 below.
 
-The dc bench with a 2 ns largest step gave -0.00710 dB and 0.0028% drift for no saving of time, so the
-1 ns step stays. With ``reltol=1e-4`` it gave -0.00746 dB and 0.00098% drift in 2.3 times the CPU time,
-which shows that the drift over the last ten cycles at the default tolerance is mostly the solver's own
-wobble of about 30 uV on the differential output.
+A first try of a 2 ns largest step in the dc bench, before KLU, gave -0.00710 dB and 0.0028% drift
+for no saving of time, and the 1 ns step stayed then. With ``reltol=1e-4`` it gave -0.00746 dB and
+0.00098% drift in 2.3 times the CPU time, which shows that the drift over the last ten cycles at the
+default tolerance is mostly the solver's own wobble of about 30 uV on the differential output.
+
+Largest step of 2 ns
+~~~~~~~~~~~~~~~~~~~~
+
+Most timepoints of a whole-filter run lie at the clock edges: in a 3 us thd run at tt about 175 of the
+262 timepoints of each clock period fell within 8 ns of the two clock edges, and the rest came at the
+1 ns largest step. The whole-filter decks, the wakeup's settled run and the sequencer bench now take a
+2 ns largest step; the clock-edge breakpoints keep the steps at the edges as before. The same decks
+were run at tt from one tree, once with each step (``signoff sim signoff/pohlowpass.toml thd wakeup
+response dc pd --corner tt --samples 0 -j 1``, schematic, with up to seven other simulations on the 8
+cores). Run times are from each run's files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures at tt, 1 ns and 2 ns
+     - Run time, 1 ns and 2 ns
+   * - dc
+     - gain -0.00854 and -0.00838 dB, offset -0.0005 and 0.0012 mV, drift 0.026 and 0.030%
+     - 133 and 114 s
+   * - response
+     - -3.0401 and -3.0399 dB
+     - 140 and 120 s
+   * - thd
+     - -84.52 and -84.48 dBc, power 3.0399 and 3.0405 mW
+     - 522 and 482 s
+   * - wakeup
+     - 5.583 and 5.583 us
+     - about 395 and 316 s
+   * - pd
+     - 0.00696 and 0.00699 uA
+     - under 30 s
+
+Every figure is within the tolerances above (and the wake-up within 0.01 us, the pd current within
+1%). The sequencer bench with the 2 ns step counted 22 edges at all five release phases at tt, ss_cold
+and ff_hot (``signoff sim signoff/pohlowpass.toml sequencer --corner ff_hot,ss_cold,tt``).
+
+Tried and not kept, each in a 3 us thd run at tt against the 1 ns run unless stated:
+
+- ``bypass=1`` (device evaluation skipped where its voltages did not move): 27% less analysis time, but
+  the differential output walked 2.1 mV away within 3 us, an error that the integrators accumulate.
+- ``trtol=14`` with the 2 ns step: 25% fewer solver iterations, but in full runs at tt the dc gain moved
+  by 0.0019 dB and the offset by 0.012 mV, over the tolerances, and THD read -82.45 dBc against -84.52.
+- a 5 ns largest step: 14% fewer iterations than the 1 ns step, but 31 uV off against 5.6 uV for 2 ns.
+- no clock-edge breakpoints, with junction areas on the cells: the sequencer bench with a 1 ns step
+  raised ready on the first edge after release at tt, on edge 14 at ss_cold, and on edge 1 or 21 at
+  ff_hot. Without the junction areas the review had seen it never raise ready at ff, 27 C.
+- the thd record two periods from 1 us (a 17 us run): -79.3 dBc against -84.5, since the preload's start
+  error has not died away by then; from 2 us it read -84.0 dBc, a saving of 5% that was not taken.
+
+Crossings' tone runs with the sequencer held
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The crossings judge THD but no power, and the sequencer does not act in the thd run (it starts and
+stays ready), so ``signoff/crossings.toml`` runs ``benches/thd_held.sp``: the same tone body with the
+kit tie cell in place of the flops. In the 3 us thd run at tt the held sequencer took 46 s against
+81 s for the same timepoints, and the differential output stayed within 25 uV of the synthesised
+sequencer's.
+
+In full 19 us runs at tt with the 2 ns step and the cells with junction areas (a copy of
+``signoff/pohlowpass.toml`` whose thd bench was ``benches/thd_held.sp``, not committed), the held deck
+read -83.07 dBc and 3.0384 mW in 260 s, the synthesised sequencer -83.49 dBc and 3.0415 mW in 483 s: the
+flops draw about 3 uW, and THD this far down moves by a dB between solver settings, against the 3 dB
+tolerance. At the crossings the held deck gave -76.44 dBc at ff_hot_low in 233 s (-76.5 dBc with the
+synthesised sequencer in the CI run of 413cf5d) and -85.47 dBc at ss_hot in 246 s, where that CI run
+had taken 1134 s (``signoff sim signoff/crossings.toml thd --corner ss_hot,ff_hot_low``).
 
 Settling of the dc bench under mismatch
 ---------------------------------------
@@ -117,6 +184,50 @@ The last ten cycles of each dc run must move by less than 0.01% (design review R
 The figure stays listed in ``signoff/pending`` with its best figure. Between the default and the tight
 tolerance the gain moved by 0.0001 dB and the offset by 0.005 mV at tt, and between 5 and 6 us runs
 the gain at tt by 0.0005 dB, against the 0.15 dB limit.
+
+DC gain and offset over 100 mismatch samples
+--------------------------------------------
+
+``make mismatch`` (``signoff sim signoff/pohlowpass.toml dc --corner tt --samples 100``) ran the dc bench
+at tt over 100 fixed-seed mismatch samples from the tree of commit 2e137ff, whose circuit is that of
+413cf5d, with the dc deck's 1 ns largest step (schematic; 4 simulations at once, about 130 s a sample,
+32 minutes of wall time). Every sample gave its figures at the first try, with no repeat and no failure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+     - Least and greatest sample
+     - Limit
+   * - DC gain
+     - -0.00783 dB
+     - 0.00323 dB
+     - -0.0175 dB
+     - 0.0019 dB
+     - -0.0141 and 0.0011 dB
+     - within +-0.15 dB
+   * - output offset
+     - 0.12 mV
+     - 3.57 mV
+     - -10.59 mV
+     - 10.83 mV
+     - -7.88 and 10.57 mV
+     - within +-20 mV
+   * - drift over the last ten cycles
+     - 0.0297%
+     - 0.0073%
+     -
+     -
+     - 0.0126 and 0.0707%
+     - 0.01% (design review R5, listed as ``dc_settling``)
+
+Both rows are met with margin: the offset's three sigma is 54% of its limit and the gain's 12%. The
+20-sample run in CI gave 7.66 mV for the offset's three sigma, lower than these 100 samples give. All
+100 samples drift by more than 0.01% over their last ten cycles, which stays listed.
 
 Shortest benches at the crossings
 ---------------------------------

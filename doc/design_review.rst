@@ -266,3 +266,13 @@ Each case below is a failing case that the review could show.
        half. A release while clk is high raises the gated clock at once, inside the flops' recovery
        time, where the count is not defined.
      - The wakeup and sequencer rows.
+   * - C16
+     - Found while measuring CI's core time: the kit's standard-cell netlists give their transistors no
+       junction areas, and nothing carried the wiring between the sequencer's cells, while the
+       specification simulates schematics with junction areas and estimated wire loads.
+     - minor
+     - ``scripts/yosys_to_spice.py`` writes a copy of each cell that the sequencer uses, each transistor
+       with the junction areas of the project's own schematics, and 1 fF of wire on each net between
+       cells. The clock-edge breakpoints are still needed: without them the cells with junction areas
+       miscounted as before.
+     - ``tests/test_netlist.py``; the sequencer, wakeup, thd and pd rows.

@@ -1,5 +1,11 @@
 #!/usr/bin/env python3
-"""Write a SPICE subcircuit of kit standard cells from a Yosys JSON netlist."""
+"""Write a SPICE subcircuit of kit standard cells from a Yosys JSON netlist.
+
+The kit's cell netlists give their transistors no junction areas, and nothing carries the wiring between
+cells. The output therefore holds a copy of each cell that the netlist uses, each transistor with the
+junction areas that the project's own schematics take (0.29 um of diffusion beyond the gate on each side),
+and an estimated wire load on each net of the block.
+"""
 
 import argparse
 import json
@@ -8,11 +14,17 @@ import sys
 from pathlib import Path
 
 SUPPLY_PINS = {"VPWR": "vddd", "VPB": "vddd", "VGND": "vss", "VNB": "vss"}
+
+# diffusion length beyond the gate, as in the project's schematics (um)
+DIFFUSION = 0.29
+# wire estimate of a net between cells: a few tens of um of local metal in a block of about 30 cells
+WIRE_FF = 1.0
+UNIT_SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3}
 CONSTANT_NETS = {"0": "vss", "1": "vddd"}
 
 
-def read_cell_pins(spice_path):
-    """Pin order of every .subckt in the kit's SPICE file, continuation lines included."""
+def read_cells(spice_path):
+    """Every .subckt of the kit's SPICE file: its pin order and its lines, continuation lines joined."""
     lines = []
     for raw in Path(spice_path).read_text().splitlines():
         if raw.startswith("+") and lines:
@@ -20,14 +32,62 @@ def read_cell_pins(spice_path):
         else:
             lines.append(raw)
 
-    pins = {}
+    cells = {}
+    name = None
     for line in lines:
         fields = line.split()
         if fields and fields[0].lower() == ".subckt":
-            pins[fields[1]] = [field for field in fields[2:] if "=" not in field]
-    if not pins:
+            name = fields[1]
+            cells[name] = {"pins": [field for field in fields[2:] if "=" not in field], "lines": [line]}
+        elif name is not None:
+            cells[name]["lines"].append(line)
+            if fields and fields[0].lower() == ".ends":
+                name = None
+    if not cells:
         raise SystemExit(f"no .subckt found in {spice_path}")
-    return pins
+    return cells
+
+
+def number(text, where):
+    """A SPICE number with an optional u, n or m suffix."""
+    match = re.fullmatch(r"([-+0-9.eE]+)([unm]?)", text)
+    if not match:
+        raise SystemExit(f"{where}: cannot read the number {text!r}")
+    try:
+        return float(match.group(1)) * UNIT_SCALE[match.group(2)]
+    except ValueError:
+        raise SystemExit(f"{where}: cannot read the number {text!r}") from None
+
+
+def with_junctions(line, where):
+    """A kit transistor line with drain and source areas and perimeters added, in the deck's units."""
+    fields = line.split()
+    params = {}
+    for field in fields:
+        if "=" in field:
+            key, value = field.split("=", 1)
+            params[key.lower()] = value
+    if not fields[0].upper().startswith("X") or "w" not in params or "l" not in params:
+        raise SystemExit(f"{where}: not a transistor line with w and l: {line}")
+    if {"ad", "as", "pd", "ps"} & params.keys():
+        raise SystemExit(f"{where}: the kit's line already has junction areas: {line}")
+    width = number(params["w"], where)
+    return (
+        f"{line} ad={DIFFUSION * width:.6g} as={DIFFUSION * width:.6g}"
+        f" pd={2 * (width + DIFFUSION):.6g} ps={2 * (width + DIFFUSION):.6g}"
+    )
+
+
+def cell_copy(name, cell):
+    """One cell's subcircuit with junction areas on each transistor."""
+    out = []
+    for line in cell["lines"]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*") or fields[0].startswith("."):
+            out.append(line)
+        else:
+            out.append(with_junctions(line, name))
+    return out
 
 
 def spice_name(name):
@@ -94,7 +154,7 @@ def convert(netlist, cell_spice, top):
     if top not in modules:
         raise SystemExit(f"module {top} not found in the netlist")
     module = modules[top]
-    cell_pins = read_cell_pins(cell_spice)
+    cells = read_cells(cell_spice)
 
     nodes, order = port_nodes(module["ports"])
     for supply in ("vddd", "vss"):
@@ -104,9 +164,11 @@ def convert(netlist, cell_spice, top):
 
     instances = []
     used = set()
+    nets = set()
+    kinds = set()
     for number, (name, cell) in enumerate(module["cells"].items(), start=1):
         kind = cell["type"]
-        if kind not in cell_pins:
+        if kind not in cells:
             raise SystemExit(f"cell {name} is a {kind}, which is not in {cell_spice}")
         instance = f"xu{number}" if cell.get("hide_name") else "x" + spice_name(name)
         if instance in used:
@@ -114,7 +176,7 @@ def convert(netlist, cell_spice, top):
         used.add(instance)
 
         connections = cell["connections"]
-        pins = cell_pins[kind]
+        pins = cells[kind]["pins"]
         missing = [pin for pin in pins if pin not in connections and pin not in SUPPLY_PINS]
         extra = [pin for pin in connections if pin not in pins]
         if missing or extra:
@@ -130,8 +192,12 @@ def convert(netlist, cell_spice, top):
                 raise SystemExit(f"{name}.{pin} has {len(bits)} bits")
             row.append(node_of(bits[0], names, f"{name}.{pin}"))
         instances.append(f"{instance} {' '.join(row)} {kind}")
+        nets.update(node for node in row if node not in ("vddd", "vss"))
+        kinds.add(kind)
 
-    return order, instances
+    copies = [line for kind in sorted(kinds) for line in cell_copy(kind, cells[kind]) + [""]]
+    wires = [f"cw_{node} {node} vss {WIRE_FF:g}f" for node in sorted(nets)]
+    return order, instances, copies, wires
 
 
 def main():
@@ -143,15 +209,18 @@ def main():
     args = parser.parse_args()
 
     netlist = json.loads(Path(args.netlist).read_text())
-    order, instances = convert(netlist, args.cells, args.top)
+    order, instances, copies, wires = convert(netlist, args.cells, args.top)
     cells = Path(args.cells).resolve()
 
     text = [
         f"* {args.top}: generated by scripts/yosys_to_spice.py from {args.netlist}, do not edit",
-        f".include \"{cells}\"",
+        f"* the cells are copies of those in {cells}, with junction areas added",
         "",
+        *copies,
         f".subckt {args.top} {' '.join(order)} vddd vss",
         *instances,
+        f"* wire estimates, {WIRE_FF:g} fF a net",
+        *wires,
         f".ends {args.top}",
         "",
     ]

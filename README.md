@@ -10,7 +10,8 @@ matching, with no trim. A power-down pin stops the clock at its first gate and t
 off, and a wake-up sequencer holds the integrators in reset for a pin-set number of cycles after release.
 
 Every block is a hand-written SPICE subcircuit on the kit's transistors, and the sequencer is
-SystemVerilog synthesised to sky130_fd_sc_hd cells and simulated as their transistors. Nothing is drawn
+SystemVerilog synthesised to sky130_fd_sc_hd cells and simulated as their transistors, with junction
+areas and 1 fF of wire a net added to the kit's cell netlists, which have neither. Nothing is drawn
 yet.
 
 ```
@@ -74,13 +75,15 @@ their input (`scripts/zdesign.py --preload`), check that each run started there 
 repeat or give no figure otherwise. The dc bench starts 2% short of the settled state, so a filter
 that holds its preload reads -0.18 dB and its post refuses it. In the dc and response benches the
 sequencer does not act, and a kit tie cell holds it in its ready state
-(`benches/sequencer_held.spice`). The thd bench, which also gives the power, keeps every block. The
+(`benches/sequencer_held.spice`). The thd bench, which also gives the power, keeps every block; the
+crossings' copy of it (`benches/thd_held.sp`), which judges no power, holds the sequencer too. The
 wakeup bench judges its 1% band against a second run of the same circuit that starts settled.
 
 The kit's flops and the clock generator's gates can settle in the wrong state when one 1 ns solver
 step spans a clock edge, so the decks in which logic acts or a skipped phase would show
 (response, thd, wakeup, sequencer) place breakpoints over every clock edge
-(`benches/edges.spice`). The sequencer bench counts the gated-clock edges from release to ready at
+(`benches/edges.spice`). Between the edges every whole-filter deck takes a 2 ns largest step, which
+moved no figure at tt beyond the tolerances in `doc/corners.rst`. The sequencer bench counts the gated-clock edges from release to ready at
 five release phases at every corner, and the count must be exactly 22.
 
 Crossings that the ranges allow and no locked corner covers are corners of

@@ -30,6 +30,8 @@ vpreload preload 0 0.02234
 * the sequencer can start in reset. Such a run is repeated from a slightly different CMFB start, with
 * a 1 Tohm shunt on every node to help the operating point (at most a few pA), and writes no data if
 * all three tries fail.
+* Each try first checks its start in a 1 ns run from the same operating point, so a missed start costs
+* no long run; the whole run is checked again.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -39,10 +41,16 @@ set cmfb = $&vbn_op
 repeat 3
   alterparam cmfb_start = $cmfb
   reset
-  run
+  tran 0.5n 1n 0 1n
   let reset_seen = vecmax(v(xdut.rst))
   let preload_error = abs(v(voutp)[0] - v(voutn)[0] - v(preload)[0])
   let missed = (reset_seen gt 0.5) or (preload_error gt 1e-3)
+  if missed = 0
+    run
+    let reset_seen = vecmax(v(xdut.rst))
+    let preload_error = abs(v(voutp)[0] - v(voutn)[0] - v(preload)[0])
+    let missed = (reset_seen gt 0.5) or (preload_error gt 1e-3)
+  end
   if missed = 0
     break
   end

@@ -180,6 +180,9 @@ The last ten cycles of each dc run must move by less than 0.01% (design review R
    * - in CI
      - 5 us runs from the 98% preload (CI run of 413cf5d), for CI's core time
      - 0.043%, every sample over 0.01%, and 0.023 to 0.026% at the three corners
+   * - in CI
+     - the same with the 2 ns largest step (CI run of c75f4df)
+     - 0.050%, every sample over 0.01%, and 0.026 to 0.038% at the three corners
 
 The figure stays listed in ``signoff/pending`` with its best figure. Between the default and the tight
 tolerance the gain moved by 0.0001 dB and the offset by 0.005 mV at tt, and between 5 and 6 us runs

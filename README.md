@@ -29,7 +29,7 @@ yet.
 
 Every figure below is from the schematic (nothing is drawn yet), the worst over the corners tt
 (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C), or over 20 mismatch
-samples at tt where a row says so. They come from the CI run of commit 413cf5d on 2026-12-23
+samples at tt where a row says so. They come from the CI run of commit c75f4df on 2026-12-23
 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run` on each configuration and
 leaves `build/signoff/NAME/spec/table.md`). That run ended SIGNOFF OPEN for the filter and for
 biquad1 and SIGNOFF PASS for the crossings: every row with a bench was met, and the rows without one
@@ -37,12 +37,12 @@ stand in `signoff/pending`.
 
 | row | limit | worst | where | at tt |
 |---|---|---|---|---|
-| DC gain from +-0.5 V | within +-0.15 dB | -0.011 dB | ff_hot | -0.009 dB |
+| DC gain from +-0.5 V | within +-0.15 dB | -0.009 dB | ff_hot | -0.008 dB |
 | DC gain under mismatch, mean and 3 sigma | within +-0.15 dB | -0.019 dB | tt, 20 samples | |
-| output offset, mean and 3 sigma | within +-20 mV | 7.7 mV | tt, 20 samples | |
-| gain at 500 kHz | -3 dB +-0.5 dB | -3.070 dB | ss_cold | -3.040 dB |
-| THD, 1.2 Vpp at 125 kHz | -60 dBc or better | -73.9 dBc | ss_cold | -84.5 dBc |
-| THD at 125 C and 1.71 V, fast and slow (own row) | -60 dBc or better | -76.5 dBc | ff, 125 C, 1.71 V | |
+| output offset, mean and 3 sigma | within +-20 mV | 7.7 mV | tt, 20 samples (10.8 mV over 100, `doc/corners.rst`) | |
+| gain at 500 kHz | -3 dB +-0.5 dB | -3.069 dB | ss_cold | -3.040 dB |
+| THD, 1.2 Vpp at 125 kHz | -60 dBc or better | -74.0 dBc | ss_cold | -83.5 dBc |
+| THD at 125 C and 1.71 V, fast and slow (own row) | -60 dBc or better | -76.4 dBc | ff, 125 C, 1.71 V | |
 | wake-up from power-down release | 12 us or less | 5.58 us | every corner | 5.58 us |
 | power-down supply current | 5 uA or less | 0.098 uA | ff_hot | 0.007 uA |
 | power | 6 mW or less at tt | 3.04 mW | tt | 3.04 mW |
@@ -64,7 +64,19 @@ DC gain or more, 0.19 V or more across its tail and 0.475 V of swing per side, t
 gate 490 ohm at most, the clock generator 1.76 ns of non-overlap and 1.20 ns of advance at ff_hot, and
 vcm settled in 0.59 us.
 
-CI_TIME_PARAGRAPH
+The CI run of c75f4df took 1159 s (19.3 minutes) of wall time and 6900 s of user and 36 s of
+system time, 116 core-minutes, on an 8-core machine of this kind, with six of the filter's simulations
+and one of the crossings' at once (`.ci/run` prints the figures; two helper jobs of up to two cores ran
+beside it). The runs' core seconds were dc 2478 (23 runs), thd 1475 (451 at tt, 416 at ff_hot, 608 at
+ss_cold), wakeup 1039, stability 539, the crossings' tone runs 436, response 332, sequencer 187, pd
+105, clockgen 103, vcmgen 67 and the rest under 50, with 41 s of measurement tests. The CI run of
+413cf5d, before the 2 ns step, the held sequencer in the crossings and the start check, had taken 2732 s
+and 152 core-minutes with four simulations at once. A 2-core machine runs one simulation of each
+configuration at once, so the same work would take about an hour there (not run here). In that run
+ngspice found some operating points only through its transient fallback, after gmin and source
+stepping failed: four of the stability bench's loop operating points at ss_cold, the vcmgen bench at
+tt, and the first try of the thd run at ss_cold, which missed its preload in the 1 ns start check and
+ran from the next CMFB start.
 
 ## Testbenches
 

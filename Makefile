@@ -3,7 +3,7 @@ YOSYS ?= yosys
 CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .DELETE_ON_ERROR:
-.PHONY: all test rtl pytest check-pdk crossings mismatch
+.PHONY: all test rtl pytest check-pdk crossings mismatch logic flow
 
 BENCHES = dc response thd wakeup pd stability startup
 JOBS ?= 8
@@ -39,6 +39,17 @@ crossings: rtl
 mismatch: rtl
 	signoff sim signoff/pohlowpass.toml dc --corner tt --samples 100 -j $(JOBS) --out build/mismatch
 	cat build/mismatch/spec/table.md
+
+# the sequencer's logic testbench and reset test, failing on any mismatch or unknown, and its place and route
+logic:
+	@mkdir -p build/logic
+	bash scripts/logic_bench.sh bench > build/logic/bench.out; status=$$?; cat build/logic/bench.out; \
+	  test $$status -eq 0 && grep -q '^failures = 0$$' build/logic/bench.out
+	bash scripts/logic_bench.sh reset > build/logic/reset.out; status=$$?; cat build/logic/reset.out; \
+	  test $$status -eq 0 && grep -q '^unknowns = 0$$' build/logic/reset.out
+
+flow:
+	bash scripts/flow_sequencer.sh
 
 rtl: build/rtl/sequencer.spice build/rtl/sequencer_ready.ic
 

@@ -1,0 +1,9 @@
+# The output budgets follow the built tree, so the SDC is read again before timing repair.
+# The loads it sets reach the timer only with fresh parasitics.
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

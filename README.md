@@ -27,9 +27,10 @@ yet.
 
 ## Results
 
-Every figure below is from the schematic (nothing is drawn yet), the worst over the corners tt
+Every analog figure below is from the schematic (nothing is drawn yet), the worst over the corners tt
 (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C), or over 20 mismatch
-samples at tt where a row says so. They come from the CI run of commit c75f4df on 2026-12-23
+samples at tt where a row says so. The sequencer's logic rows come from Icarus runs of its RTL and from
+its routed block (`doc/sequencer.rst`). They come from the CI run of commit c75f4df on 2026-12-23
 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run` on each configuration and
 leaves `build/signoff/NAME/spec/table.md`). That run ended SIGNOFF OPEN for the filter and for
 biquad1 and SIGNOFF PASS for the crossings: every row with a bench was met, and the rows without one
@@ -53,7 +54,10 @@ stand in `signoff/pending`.
 | OTA swing at 125 C and 1.71 V, fast and slow (own row) | 0.35 V or more | 0.375 V | ss, 125 C, 1.71 V | |
 | model against transistors at 500 kHz | within +-0.3 dB | not built | | |
 | dynamic range from the model (stretch) | 66 dB or more | not built | | |
-| sequencer logic bench, reset test, routing, slack | | not built | | |
+| sequencer logic bench against its model, failures | 0 | 0 | Icarus, RTL | |
+| sequencer reset test, unknown outputs | 0 | 0 | Icarus, RTL | |
+| sequencer routing violations after the OpenROAD flow | 0 | 0 | routed, sky130hd | |
+| sequencer worst setup and hold slack, 5% derate | 0 ns or more | 0.146 ns | hold at the fast corner | |
 
 The ideal z-domain design gives -3.001 dB at 500 kHz and -46.1 dB at 2 MHz. A 2 MHz tone run the same
 way as the response bench (a copy of it, at tt, on the first cut while designing) gave -46.2 dB, so
@@ -115,6 +119,8 @@ Yosys (with read_slang) and the sky130A kit under `$PDK_ROOT`. Python 3.11 with 
 | `make test` | what CI runs (`.ci/run` calls it): builds from source, runs the measurement tests, runs `signoff run` on `signoff/pohlowpass.toml`, `signoff/crossings.toml` and `signoff/biquad1.toml`, and prints the open items |
 | `make crossings` | each block's shortest bench once at the crossings of `signoff/crossings.toml`, outside CI (results in `doc/corners.rst`) |
 | `make mismatch` | the dc bench at tt over 100 mismatch samples, outside CI |
+| `make logic` | the sequencer's logic testbench and reset test in Icarus |
+| `make flow` | the sequencer through the kit's OpenROAD flow, with its timing at the slow and fast corners (`doc/sequencer.rst`) |
 
 `signoff run` ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.

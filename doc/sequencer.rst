@@ -51,8 +51,8 @@ clock is 100 ns. pd is asynchronous and reaches the counter only through the syn
 a loose 50 ns bound and no hold check, and hold is a static pin with no timed path. The outputs are
 budgeted 20 ns before the next edge.
 
-In the run of ``signoff sim signoff/pohlowpass.toml seq_flow --corner tt`` on the tree that follows
-c75f4df (88 s of wall time on 2 cores), the flow placed 47 cells (35 from its own synthesis, 8 port
+In the CI run of 4c456ae (and in an earlier ``signoff sim signoff/pohlowpass.toml seq_flow --corner
+tt``, 88 s of wall time on 2 cores, with the same figures), the flow placed 47 cells (35 from its own synthesis, 8 port
 buffers and 4 clock-tree cells, taps and fillers not counted) in a 40 by 40 um core, 1506.4 um2 after
 snapping to the sites, and routed them with no DRC or antenna violation.
 

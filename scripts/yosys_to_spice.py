@@ -48,7 +48,7 @@ def read_cells(spice_path):
     return cells
 
 
-def number(text, where):
+def spice_number(text, where):
     """A SPICE number with an optional u, n or m suffix."""
     match = re.fullmatch(r"([-+0-9.eE]+)([unm]?)", text)
     if not match:
@@ -71,7 +71,7 @@ def with_junctions(line, where):
         raise SystemExit(f"{where}: not a transistor line with w and l: {line}")
     if {"ad", "as", "pd", "ps"} & params.keys():
         raise SystemExit(f"{where}: the kit's line already has junction areas: {line}")
-    width = number(params["w"], where)
+    width = spice_number(params["w"], where)
     return (
         f"{line} ad={DIFFUSION * width:.6g} as={DIFFUSION * width:.6g}"
         f" pd={2 * (width + DIFFUSION):.6g} ps={2 * (width + DIFFUSION):.6g}"

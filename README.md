@@ -30,7 +30,7 @@ yet.
 Every analog figure below is from the schematic (nothing is drawn yet), the worst over the corners tt
 (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C), or over 20 mismatch
 samples at tt where a row says so. The sequencer's logic rows come from Icarus runs of its RTL and from
-its routed block (`doc/sequencer.rst`). They come from the CI run of commit 4c456ae on 2026-12-24
+its routed block (`doc/sequencer.rst`). They come from the CI run of commit ae89e61 on 2026-12-24
 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run` on each configuration and
 leaves `build/signoff/NAME/spec/table.md`). That run ended SIGNOFF OPEN for the filter and for
 biquad1 and SIGNOFF PASS for the crossings: every row with a bench was met, and the rows without one
@@ -68,10 +68,13 @@ DC gain or more, 0.19 V or more across its tail and 0.475 V of swing per side, t
 gate 490 ohm at most, the clock generator 1.76 ns of non-overlap and 1.20 ns of advance at ff_hot, and
 vcm settled in 0.59 us.
 
-The CI run of 4c456ae took 1100 s (18.3 minutes) of wall time and 6576 s of user and 43 s of system
-time, 110 core-minutes, on an 8-core machine of this kind, with six of the filter's simulations and one
-of the crossings' at once (`.ci/run` prints the figures). The sequencer's flow took 53 s of it and its logic benches under a
-second. In the CI run of c75f4df, with the same
+The CI run of ae89e61 took 1310 s (21.8 minutes) of wall time and 7854 s of user and 49 s of system
+time, 132 core-minutes, on an 8-core machine of this kind, with six of the filter's simulations and one
+of the crossings' at once (`.ci/run` prints the figures). The sequencer's flow took 65 s of it and its
+logic benches under a second. The run of 4c456ae, with the same simulations and the same figures, had
+taken 1100 s and 110 core-minutes on the same machine, with nothing else running beside either; its
+thd and wakeup runs took 30% less time in the same decks, so CI's core time varies by about that much
+from run to run here. In the CI run of c75f4df, with the same
 simulations but no sequencer logic checks (1159 s, 116 core-minutes, two helper jobs of up to two
 cores beside it), the runs' core seconds were dc 2478 (23 runs), thd 1475 (451 at tt, 416 at ff_hot, 608 at
 ss_cold), wakeup 1039, stability 539, the crossings' tone runs 436, response 332, sequencer 187, pd

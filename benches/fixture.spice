@@ -13,8 +13,10 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* 10 MHz clock with 1 ns edges through 50 ohm, rising through half swing at 0.5 ns + k 100 ns
-vclk clksource 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
+* 10 MHz clock with 1 ns edges through 50 ohm, rising through half swing at 0.5 ns + k 100 ns and
+* falling at duty x 100 ns. A corner may set duty within the port table's 45 to 55%.
+.param duty=0.5
+vclk clksource 0 pulse(0 {vddd} 0 1n 1n {duty*100n - 1n} 100n)
 rclk clksource clk 50
 
 * the testbench drives inputp and inputn, each through 1 kohm

@@ -15,7 +15,7 @@
 
 * amplifiers, feedback from outp to inn
 xota1 g1n g1p v1p v1n cmc1 vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda vss ota
-xota2 g2n g2p outp outn cmc2 vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda vss ota
+xota2 g2n g2p outp outn cmc2 vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda vss ota_fast
 
 * first integrator, delayed branches: K1 samples the input and K2 the output on p2, both dump on p1
 * The bottom plates sample the opposite side, which gives -K1 Vin and -K2 Vout.

@@ -23,79 +23,82 @@ xkp1 pb killb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0
 xkp2 pcb killb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair, nfet_01v8_lvt for tail headroom at ss_cold; 100 um^2 a side for 0.55 mV sigma
+
+* tail, 14 bias units (219 uA at tt)
+
+* PMOS sources, 13 units a side; L 0.75 matches the bias mirror and sets the gain,
+* 366 um^2 a side keeps their share of the offset near 0.45 mV
+
+* PMOS cascodes, short for the fold-node pole
+
+* NMOS cascodes, wide for a low saturation voltage and L 0.75 for their output resistance.
+* The bias unit's cascode runs at the same density, so vbcn leaves the sinks their margin.
+
+* NMOS sinks, 6 units a side, half on the bias line and half under CMFB control
+
+* Differential load of 0.39 pF (0.78 pF a side), for 60 deg in the hold phase of the
+* lightest-loaded integrator, where the feedback factor is near one. It is split in two
+* halves of opposite sense, so that each output carries half the bottom plate.
+
+* CMFB sense capacitors
 xip1 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xip2 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xip3 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xip4 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xip5 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xip6 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xip7 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xip8 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xin1 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xin2 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xin3 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xin4 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-
-* tail, 14 bias units (219 uA at tt)
-xt1 tail nb vss vss sky130_fd_pr__nfet_01v8 w=63 l=1 ad=18.27 as=18.27 pd=126.58 ps=126.58
-xt2 tail nb vss vss sky130_fd_pr__nfet_01v8 w=63 l=1 ad=18.27 as=18.27 pd=126.58 ps=126.58
-
-* PMOS sources, 13 units a side; L 0.75 matches the bias mirror and sets the gain,
-* 366 um^2 a side keeps their share of the offset near 0.45 mV
-xsp1 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=97.5 l=0.75 ad=28.275 as=28.275 pd=195.58 ps=195.58
-xsp2 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=97.5 l=0.75 ad=28.275 as=28.275 pd=195.58 ps=195.58
-xsp3 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=97.5 l=0.75 ad=28.275 as=28.275 pd=195.58 ps=195.58
-xsp4 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=97.5 l=0.75 ad=28.275 as=28.275 pd=195.58 ps=195.58
-xsp5 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=97.5 l=0.75 ad=28.275 as=28.275 pd=195.58 ps=195.58
-xsn1 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=97.5 l=0.75 ad=28.275 as=28.275 pd=195.58 ps=195.58
-xsn2 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=97.5 l=0.75 ad=28.275 as=28.275 pd=195.58 ps=195.58
-xsn3 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=97.5 l=0.75 ad=28.275 as=28.275 pd=195.58 ps=195.58
-xsn4 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=97.5 l=0.75 ad=28.275 as=28.275 pd=195.58 ps=195.58
-xsn5 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=97.5 l=0.75 ad=28.275 as=28.275 pd=195.58 ps=195.58
-
-* PMOS cascodes, short for the fold-node pole
-xcp1 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcp2 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcp3 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcn1 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcn2 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcn3 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-
-* NMOS cascodes, wide for a low saturation voltage and L 0.75 for their output resistance.
-* The bias unit's cascode runs at the same density, so vbcn leaves the sinks their margin.
-xnp1 outp ncb sp vss sky130_fd_pr__nfet_01v8 w=162 l=0.75 ad=46.98 as=46.98 pd=324.58 ps=324.58
-xnn1 outn ncb sn vss sky130_fd_pr__nfet_01v8 w=162 l=0.75 ad=46.98 as=46.98 pd=324.58 ps=324.58
-
-* NMOS sinks, 6 units a side, half on the bias line and half under CMFB control
+xin5 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xin6 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xin7 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xin8 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xt1 tail nb vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xt2 tail nb vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xsp1 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.91 as=29.91 pd=206.8 ps=206.8
+xsp2 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.91 as=29.91 pd=206.8 ps=206.8
+xsp3 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.91 as=29.91 pd=206.8 ps=206.8
+xsp4 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.91 as=29.91 pd=206.8 ps=206.8
+xsn1 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.91 as=29.91 pd=206.8 ps=206.8
+xsn2 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.91 as=29.91 pd=206.8 ps=206.8
+xsn3 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.91 as=29.91 pd=206.8 ps=206.8
+xsn4 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.91 as=29.91 pd=206.8 ps=206.8
+xcp1 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=63.4615 l=0.5 ad=18.4 as=18.4 pd=127.5 ps=127.5
+xcp2 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=63.4615 l=0.5 ad=18.4 as=18.4 pd=127.5 ps=127.5
+xcn1 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=63.4615 l=0.5 ad=18.4 as=18.4 pd=127.5 ps=127.5
+xcn2 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=63.4615 l=0.5 ad=18.4 as=18.4 pd=127.5 ps=127.5
+xnp1 outp ncb sp vss sky130_fd_pr__nfet_01v8 w=162 l=0.75 ad=46.98 as=46.98 pd=324.6 ps=324.6
+xnn1 outn ncb sn vss sky130_fd_pr__nfet_01v8 w=162 l=0.75 ad=46.98 as=46.98 pd=324.6 ps=324.6
 xbp1 sp nb vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 xbn1 sn nb vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 xmp1 sp cmc vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 xmn1 sn cmc vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
-* Differential load of 0.39 pF (0.78 pF a side), for 60 deg in the hold phase of the
-* lightest-loaded integrator, where the feedback factor is near one. It is split in two
-* halves of opposite sense, so that each output carries half the bottom plate.
-xcd1 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcd2 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-
-* CMFB sense capacitors
 xccp cmc outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn cmc outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * CMFB switched capacitors, charged to vcm - nb on p1 and laid across the sense capacitors on p2
 xcsp bp tp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsn bn tn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xwn1 tp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp1 tp p1b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwn2 tn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp2 tn p1b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwn3 bp p1 nb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp3 bp p1b nb vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwn4 bn p1 nb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp4 bn p1b nb vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwn5 tp p2 outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp5 tp p2b outp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwn6 tn p2 outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp6 tn p2b outn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwn7 bp p2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp7 bp p2b cmc vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwn8 bn p2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp8 bn p2b cmc vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwn1 tp p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwp1 tp p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwn2 tn p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwp2 tn p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwn3 bp p2 nb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwp3 bp p2b nb vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwn4 bn p2 nb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwp4 bn p2b nb vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwn5 tp p1 outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwp5 tp p1b outp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwn6 tn p1 outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwp6 tn p1b outn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwn7 bp p1 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwp7 bp p1b cmc vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwn8 bn p1 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwp8 bn p1b cmc vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ota

@@ -1,4 +1,4 @@
-* pohlowpass folded-cascode OTA with switched-capacitor CMFB
+* pohlowpass precision OTA: folded cascode with switched-capacitor CMFB, for the first integrators
 
 .subckt ota inp inn outp outn cmc vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda vss
 
@@ -22,25 +22,8 @@ xkn5 outn kill vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xkp1 pb killb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkp2 pcb killb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* input pair, nfet_01v8_lvt for tail headroom at ss_cold; 100 um^2 a side for 0.55 mV sigma
-
-* tail, 14 bias units (219 uA at tt)
-
-* PMOS sources, 13 units a side; L 0.75 matches the bias mirror and sets the gain,
-* 366 um^2 a side keeps their share of the offset near 0.45 mV
-
-* PMOS cascodes, short for the fold-node pole
-
-* NMOS cascodes, wide for a low saturation voltage and L 0.75 for their output resistance.
-* The bias unit's cascode runs at the same density, so vbcn leaves the sinks their margin.
-
-* NMOS sinks, 6 units a side, half on the bias line and half under CMFB control
-
-* Differential load of 0.39 pF (0.78 pF a side), for 60 deg in the hold phase of the
-* lightest-loaded integrator, where the feedback factor is near one. It is split in two
-* halves of opposite sense, so that each output carries half the bottom plate.
-
-* CMFB sense capacitors
+* Input pair, nfet_01v8_lvt for tail headroom at ss_cold. Only this OTA's offset reaches the
+* section's output (twice), so it takes the area: 200 um^2 a side for 0.39 mV sigma.
 xip1 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xip2 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xip3 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -57,31 +40,45 @@ xin5 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.
 xin6 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xin7 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xin8 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
+* tail, 10 bias units (156 uA at tt)
 xt1 tail nb vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xt2 tail nb vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
-xsp1 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.91 as=29.91 pd=206.8 ps=206.8
-xsp2 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.91 as=29.91 pd=206.8 ps=206.8
-xsp3 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.91 as=29.91 pd=206.8 ps=206.8
-xsp4 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.91 as=29.91 pd=206.8 ps=206.8
-xsn1 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.91 as=29.91 pd=206.8 ps=206.8
-xsn2 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.91 as=29.91 pd=206.8 ps=206.8
-xsn3 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.91 as=29.91 pd=206.8 ps=206.8
-xsn4 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.91 as=29.91 pd=206.8 ps=206.8
-xcp1 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=63.4615 l=0.5 ad=18.4 as=18.4 pd=127.5 ps=127.5
-xcp2 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=63.4615 l=0.5 ad=18.4 as=18.4 pd=127.5 ps=127.5
-xcn1 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=63.4615 l=0.5 ad=18.4 as=18.4 pd=127.5 ps=127.5
-xcn2 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=63.4615 l=0.5 ad=18.4 as=18.4 pd=127.5 ps=127.5
-xnp1 outp ncb sp vss sky130_fd_pr__nfet_01v8 w=162 l=0.75 ad=46.98 as=46.98 pd=324.6 ps=324.6
-xnn1 outn ncb sn vss sky130_fd_pr__nfet_01v8 w=162 l=0.75 ad=46.98 as=46.98 pd=324.6 ps=324.6
+
+* PMOS sources, 11 units a side, so each carries the whole tail and one unit more when the pair is
+* fully steered and no cascode cuts off; L 0.75 matches the bias mirror and sets the gain
+xsp1 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.9062 as=29.9062 pd=206.83 ps=206.83
+xsp2 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.9062 as=29.9062 pd=206.83 ps=206.83
+xsp3 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.9062 as=29.9062 pd=206.83 ps=206.83
+xsp4 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.9062 as=29.9062 pd=206.83 ps=206.83
+xsn1 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.9062 as=29.9062 pd=206.83 ps=206.83
+xsn2 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.9062 as=29.9062 pd=206.83 ps=206.83
+xsn3 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.9062 as=29.9062 pd=206.83 ps=206.83
+xsn4 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.9062 as=29.9062 pd=206.83 ps=206.83
+
+* PMOS cascodes, short for the fold-node pole
+xcp1 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=63.5 l=0.5 ad=18.415 as=18.415 pd=127.58 ps=127.58
+xcp2 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=63.5 l=0.5 ad=18.415 as=18.415 pd=127.58 ps=127.58
+xcn1 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=63.5 l=0.5 ad=18.415 as=18.415 pd=127.58 ps=127.58
+xcn2 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=63.5 l=0.5 ad=18.415 as=18.415 pd=127.58 ps=127.58
+
+* NMOS cascodes, wide for a low saturation voltage and L 0.75 for their output resistance.
+* The bias unit's cascode runs at the same density, so vbcn leaves the sinks their margin.
+xnp1 outp ncb sp vss sky130_fd_pr__nfet_01v8 w=162 l=0.75 ad=46.98 as=46.98 pd=324.58 ps=324.58
+xnn1 outn ncb sn vss sky130_fd_pr__nfet_01v8 w=162 l=0.75 ad=46.98 as=46.98 pd=324.58 ps=324.58
+
+* NMOS sinks, 6 units a side, half on the bias line and half under CMFB control
 xbp1 sp nb vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 xbn1 sn nb vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 xmp1 sp cmc vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 xmn1 sn cmc vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
+* CMFB sense capacitors
 xccp cmc outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn cmc outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* CMFB switched capacitors, charged to vcm - nb on p1 and laid across the sense capacitors on p2
+* CMFB switched capacitors, charged to vcm - nb on p2 and laid across the sense capacitors on p1.
+* p2 is the phase in which this OTA charges K3 of the second integrator, so it carries no CMFB load then.
 xcsp bp tp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsn bn tn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xwn1 tp p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

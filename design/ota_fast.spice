@@ -1,4 +1,4 @@
-* pohlowpass folded-cascode OTA with switched-capacitor CMFB
+* pohlowpass fast OTA: folded cascode with switched-capacitor CMFB, for the second integrators
 
 .subckt ota_fast inp inn outp outn cmc vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda vss
 
@@ -22,25 +22,8 @@ xkn5 outn kill vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xkp1 pb killb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkp2 pcb killb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* input pair, nfet_01v8_lvt for tail headroom at ss_cold; 100 um^2 a side for 0.55 mV sigma
-
-* tail, 14 bias units (219 uA at tt)
-
-* PMOS sources, 13 units a side; L 0.75 matches the bias mirror and sets the gain,
-* 366 um^2 a side keeps their share of the offset near 0.45 mV
-
-* PMOS cascodes, short for the fold-node pole
-
-* NMOS cascodes, wide for a low saturation voltage and L 0.75 for their output resistance.
-* The bias unit's cascode runs at the same density, so vbcn leaves the sinks their margin.
-
-* NMOS sinks, 6 units a side, half on the bias line and half under CMFB control
-
-* Differential load of 0.39 pF (0.78 pF a side), for 60 deg in the hold phase of the
-* lightest-loaded integrator, where the feedback factor is near one. It is split in two
-* halves of opposite sense, so that each output carries half the bottom plate.
-
-* CMFB sense capacitors
+* Input pair, short for less gate capacitance on the summing node. This OTA's offset is held
+* by the first integrator's loop and never reaches the output.
 xip1 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xip2 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xip3 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -49,36 +32,51 @@ xin1 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=5
 xin2 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xin3 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xin4 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xt1 tail nb vss vss sky130_fd_pr__nfet_01v8 w=72 l=1 ad=20.88 as=20.88 pd=144.6 ps=144.6
-xt2 tail nb vss vss sky130_fd_pr__nfet_01v8 w=72 l=1 ad=20.88 as=20.88 pd=144.6 ps=144.6
-xsp1 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=106.25 l=0.75 ad=30.81 as=30.81 pd=213.1 ps=213.1
-xsp2 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=106.25 l=0.75 ad=30.81 as=30.81 pd=213.1 ps=213.1
-xsp3 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=106.25 l=0.75 ad=30.81 as=30.81 pd=213.1 ps=213.1
-xsp4 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=106.25 l=0.75 ad=30.81 as=30.81 pd=213.1 ps=213.1
-xsp5 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=106.25 l=0.75 ad=30.81 as=30.81 pd=213.1 ps=213.1
-xsp6 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=106.25 l=0.75 ad=30.81 as=30.81 pd=213.1 ps=213.1
-xsn1 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=106.25 l=0.75 ad=30.81 as=30.81 pd=213.1 ps=213.1
-xsn2 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=106.25 l=0.75 ad=30.81 as=30.81 pd=213.1 ps=213.1
-xsn3 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=106.25 l=0.75 ad=30.81 as=30.81 pd=213.1 ps=213.1
-xsn4 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=106.25 l=0.75 ad=30.81 as=30.81 pd=213.1 ps=213.1
-xsn5 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=106.25 l=0.75 ad=30.81 as=30.81 pd=213.1 ps=213.1
-xsn6 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=106.25 l=0.75 ad=30.81 as=30.81 pd=213.1 ps=213.1
-xcp1 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=49.0385 l=0.5 ad=14.22 as=14.22 pd=98.66 ps=98.66
-xcp2 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=49.0385 l=0.5 ad=14.22 as=14.22 pd=98.66 ps=98.66
-xcp3 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=49.0385 l=0.5 ad=14.22 as=14.22 pd=98.66 ps=98.66
-xcp4 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=49.0385 l=0.5 ad=14.22 as=14.22 pd=98.66 ps=98.66
-xcn1 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=49.0385 l=0.5 ad=14.22 as=14.22 pd=98.66 ps=98.66
-xcn2 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=49.0385 l=0.5 ad=14.22 as=14.22 pd=98.66 ps=98.66
-xcn3 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=49.0385 l=0.5 ad=14.22 as=14.22 pd=98.66 ps=98.66
-xcn4 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=49.0385 l=0.5 ad=14.22 as=14.22 pd=98.66 ps=98.66
-xnp1 outp ncb sp vss sky130_fd_pr__nfet_01v8 w=121.5 l=0.75 ad=35.23 as=35.23 pd=243.6 ps=243.6
-xnp2 outp ncb sp vss sky130_fd_pr__nfet_01v8 w=121.5 l=0.75 ad=35.23 as=35.23 pd=243.6 ps=243.6
-xnn1 outn ncb sn vss sky130_fd_pr__nfet_01v8 w=121.5 l=0.75 ad=35.23 as=35.23 pd=243.6 ps=243.6
-xnn2 outn ncb sn vss sky130_fd_pr__nfet_01v8 w=121.5 l=0.75 ad=35.23 as=35.23 pd=243.6 ps=243.6
-xbp1 sp nb vss vss sky130_fd_pr__nfet_01v8 w=40.5 l=1 ad=11.74 as=11.74 pd=81.58 ps=81.58
-xbn1 sn nb vss vss sky130_fd_pr__nfet_01v8 w=40.5 l=1 ad=11.74 as=11.74 pd=81.58 ps=81.58
-xmp1 sp cmc vss vss sky130_fd_pr__nfet_01v8 w=40.5 l=1 ad=11.74 as=11.74 pd=81.58 ps=81.58
-xmn1 sn cmc vss vss sky130_fd_pr__nfet_01v8 w=40.5 l=1 ad=11.74 as=11.74 pd=81.58 ps=81.58
+
+* tail, 18 bias units (281 uA at tt), for slew in the transfer phase
+xt1 tail nb vss vss sky130_fd_pr__nfet_01v8 w=81 l=1 ad=23.49 as=23.49 pd=162.58 ps=162.58
+xt2 tail nb vss vss sky130_fd_pr__nfet_01v8 w=81 l=1 ad=23.49 as=23.49 pd=162.58 ps=162.58
+
+* PMOS sources, 19 units a side, so each carries the whole tail and one unit more when the pair is
+* fully steered and no cascode cuts off
+xsp1 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
+xsp2 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
+xsp3 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
+xsp4 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
+xsp5 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
+xsp6 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
+xsn1 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
+xsn2 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
+xsn3 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
+xsn4 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
+xsn5 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
+xsn6 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
+
+* PMOS cascodes, short for the fold-node pole
+xcp1 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xcp2 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xcp3 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xcp4 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xcn1 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xcn2 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xcn3 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xcn4 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
+
+* NMOS cascodes, at the bias unit's density as in the precision OTA
+xnp1 outp ncb sp vss sky130_fd_pr__nfet_01v8 w=135 l=0.75 ad=39.15 as=39.15 pd=270.58 ps=270.58
+xnp2 outp ncb sp vss sky130_fd_pr__nfet_01v8 w=135 l=0.75 ad=39.15 as=39.15 pd=270.58 ps=270.58
+xnn1 outn ncb sn vss sky130_fd_pr__nfet_01v8 w=135 l=0.75 ad=39.15 as=39.15 pd=270.58 ps=270.58
+xnn2 outn ncb sn vss sky130_fd_pr__nfet_01v8 w=135 l=0.75 ad=39.15 as=39.15 pd=270.58 ps=270.58
+
+* NMOS sinks, 10 units a side, half on the bias line and half under CMFB control
+xbp1 sp nb vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xbn1 sn nb vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xmp1 sp cmc vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xmn1 sn cmc vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+
+* Differential load of 0.39 pF, switched in on p1 only. In that hold phase the feedback factor
+* is near one and the load light, and the capacitor holds the phase margin above 60 deg. In p2,
+* the transfer, it would only slow the settling. It is split in two halves of opposite sense.
 xcd1 dp dn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcd2 dn dp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xdn1 outp p1 dp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -86,10 +84,12 @@ xdp1 outp p1b dp vdda sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.35 ad=4.176 as=4.17
 xdn2 outn p1 dn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdp2 outn p1b dn vdda sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.35 ad=4.176 as=4.176 pd=29.38 ps=29.38
 
+* CMFB sense capacitors
 xccp cmc outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn cmc outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* CMFB switched capacitors, charged to vcm - nb on p1 and laid across the sense capacitors on p2
+* CMFB switched capacitors, charged to vcm - nb on p2 and laid across the sense capacitors on p1,
+* so the transfer phase carries no CMFB load
 xcsp bp tp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsn bn tn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xwn1 tp p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -15,7 +15,7 @@ xbias pd pdb vbn vbp vbcn vbcp vdda 0 bias
 * vcm steps up 50 mV at 1 us; the .ac runs see it as DC
 vcm vcm 0 pwl(0 {vdd/2} 1u {vdd/2} 1.001u {vdd/2 + 0.05})
 
-* OTA under test with the loop break
+* loop break beside the OTA under test, which each loop places
 * A series voltage (voltage run) and a shunt current (current run) sit between the summing node and the
 * OTA input, and the two runs are combined as in Middlebrook's method. Both sides are probed in opposite
 * senses and the loop is read from the differences of the two sides: one side's ratio alone takes in the
@@ -25,8 +25,7 @@ vcm vcm 0 pwl(0 {vdd/2} 1u {vdd/2} 1.001u {vdd/2 + 0.05})
 * feedback, both through 10 Mohm, which is open well below the unity-gain frequency. With 1 Gohm the operating point can settle on a false solution at
 * ss_cold. The DC feedback returns on the summing-node side of the break, so that the measured loop
 * includes it and starts near 0 degrees.
-.subckt looped gp gn op on vcm p1 p1b p2 p2b vbn vbp vbcn vbcp vdda vddd
-xota in ip op on cmc vcm p1 p1b p2 p2b 0 vddd vbn vbp vbcn vbcp vdda 0 ota
+.subckt looped gp gn ip in op on cmc vcm vbn
 ecm cm 0 vol='max(0, min({vdd}, v(vbn) + (v(op) + v(on))/2 - v(vcm)))'
 rcm cm cmc 10meg
 rdcp op gp 10meg
@@ -129,13 +128,16 @@ cwb1 b1 0 {cb1}
 cwb2 b2 0 {cb2}
 .ends
 
-* Eight loops, each with the switch widths and banks of its own section. biquad1's wiring comes from its
-* extraction, lumped to ground, and biquad2's from the estimates of its schematic. The CMFB inside each
-* OTA sits in the loop's own phase.
+* Eight loops, each with the switch widths and banks of its own section, the first OTA of each section
+* on ota and the second on ota_fast. biquad1's wiring comes from its extraction: its couplings from a p
+* net to an n net sit between the two nodes in bq1_wiring, and the rest is lumped to ground. A net that a
+* loop takes as vcm gets its couplings at vcm. biquad2's wiring is the estimate of its schematic. The CMFB
+* inside each OTA sits in the loop's own phase.
 .include benches/stability_wiring.spice
 
 .subckt bq1_ota1_transfer vcm vbn vbp vbcn vbcp vdda vddd
-xamp gp gn op on vcm vddd 0 0 vddd vbn vbp vbcn vbcp vdda vddd looped
+xamp gp gn ip in op on cmc vcm vbn looped
+xota in ip op on cmc vcm vddd 0 0 vddd 0 vddd vbn vbp vbcn vbcp vdda 0 ota
 xsidep gp op tp b1p b2p vcm vddd vdda first_transfer
 + ws12=4 ws3=10 wt12=8 wreset=2 cg={bq1_wire_g1} co={bq1_wire_v1} ct={bq1_wire_t12} cb1={bq1_wire_b1}
 + cb2={bq1_wire_b2}
@@ -148,10 +150,12 @@ xk1p tp b1p cu3
 xk2p tp b2p cu3
 xk1n tn b1n cu3
 xk2n tn b2n cu3
+xwiring tp tn b1p b1n b2p b2n gp gn op on vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm bq1_wiring
 .ends
 
 .subckt bq1_ota1_hold vcm vbn vbp vbcn vbcp vdda vddd
-xamp gp gn op on vcm 0 vddd vddd 0 vbn vbp vbcn vbcp vdda vddd looped
+xamp gp gn ip in op on cmc vcm vbn looped
+xota in ip op on cmc vcm 0 vddd vddd 0 0 vddd vbn vbp vbcn vbcp vdda 0 ota
 xsidep gp op b3p t34p b4p vcm vddd vdda first_hold
 + ws3=10 ws4=8 wt12=8 wt34=20 wreset=2 cg={bq1_wire_g1} co={bq1_wire_v1} cb3={bq1_wire_b3} ct={bq1_wire_t34}
 + cb4={bq1_wire_b4}
@@ -164,10 +168,12 @@ xk3p t34p b3p cu9
 xk4p t34p b4p cu7
 xk3n t34n b3n cu9
 xk4n t34n b4n cu7
+xwiring vcm vcm vcm vcm vcm vcm gp gn op on t34p t34n b3p b3n b4p b4n vcm vcm vcm vcm bq1_wiring
 .ends
 
 .subckt bq1_ota2_transfer vcm vbn vbp vbcn vbcp vdda vddd
-xamp gp gn op on vcm 0 vddd vddd 0 vbn vbp vbcn vbcp vdda vddd looped
+xamp gp gn ip in op on cmc vcm vbn looped
+xota in ip op on cmc vcm 0 vddd vddd 0 0 vddd vbn vbp vbcn vbcp vdda 0 ota_fast
 xsidep gp op t34p b3p b4p t12p b1p b2p vcm vddd vdda second_transfer
 + ws12=4 ws3=10 ws4=8 wt12=8 wt34=20 wreset=2 cg={bq1_wire_g2} co={bq1_wire_out} ct34={bq1_wire_t34}
 + cb3={bq1_wire_b3} cb4={bq1_wire_b4} ct12={bq1_wire_t12} cb1={bq1_wire_b1} cb2={bq1_wire_b2}
@@ -190,10 +196,12 @@ xnk1p nt12p nb1p cu4
 xnk2p nt12p nb2p cu4
 xnk1n nt12n nb1n cu4
 xnk2n nt12n nb2n cu4
+xwiring t12p t12n b1p b1n b2p b2n vcm vcm vcm vcm t34p t34n b3p b3n b4p b4n gp gn op on bq1_wiring
 .ends
 
 .subckt bq1_ota2_hold vcm vbn vbp vbcn vbcp vdda vddd
-xamp gp gn op on vcm vddd 0 0 vddd vbn vbp vbcn vbcp vdda vddd looped
+xamp gp gn ip in op on cmc vcm vbn looped
+xota in ip op on cmc vcm vddd 0 0 vddd 0 vddd vbn vbp vbcn vbcp vdda 0 ota_fast
 xsidep gp op vcm vddd vdda second_hold ws12=4 ws4=8 wt34=20 wreset=2
 + cg={bq1_wire_g2} co={bq1_wire_out}
 xsiden gn on vcm vddd vdda second_hold ws12=4 ws4=8 wt34=20 wreset=2
@@ -202,10 +210,12 @@ xcbp gp op cu9
 xcbn gn on cu9
 xns1p vcm op 0 vddd 0 vdda tgate wn=5 wp=18
 xns1n vcm on 0 vddd 0 vdda tgate wn=5 wp=18
+xwiring vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm gp gn op on bq1_wiring
 .ends
 
 .subckt bq2_ota1_transfer vcm vbn vbp vbcn vbcp vdda vddd
-xamp gp gn op on vcm vddd 0 0 vddd vbn vbp vbcn vbcp vdda vddd looped
+xamp gp gn ip in op on cmc vcm vbn looped
+xota in ip op on cmc vcm vddd 0 0 vddd 0 vddd vbn vbp vbcn vbcp vdda 0 ota
 xsidep gp op tp b1p b2p vcm vddd vdda first_transfer
 + ws12=5 ws3=12 wt12=10 wreset=2 cg=34f co=102f ct=16f cb1=24f cb2=24f
 xsiden gn on tn b1n b2n vcm vddd vdda first_transfer
@@ -219,7 +229,8 @@ xk2n tn b2n cu4
 .ends
 
 .subckt bq2_ota1_hold vcm vbn vbp vbcn vbcp vdda vddd
-xamp gp gn op on vcm 0 vddd vddd 0 vbn vbp vbcn vbcp vdda vddd looped
+xamp gp gn ip in op on cmc vcm vbn looped
+xota in ip op on cmc vcm 0 vddd vddd 0 0 vddd vbn vbp vbcn vbcp vdda 0 ota
 xsidep gp op b3p t34p b4p vcm vddd vdda first_hold
 + ws3=12 ws4=8 wt12=10 wt34=24 wreset=2 cg=34f co=102f cb3=72f ct=38f cb4=42f
 xsiden gn on b3n t34n b4n vcm vddd vdda first_hold
@@ -233,7 +244,8 @@ xk4n t34n b4n cu7
 .ends
 
 .subckt bq2_ota2_transfer vcm vbn vbp vbcn vbcp vdda vddd
-xamp gp gn op on vcm 0 vddd vddd 0 vbn vbp vbcn vbcp vdda vddd looped
+xamp gp gn ip in op on cmc vcm vbn looped
+xota in ip op on cmc vcm 0 vddd vddd 0 0 vddd vbn vbp vbcn vbcp vdda 0 ota_fast
 xsidep gp op t34p b3p b4p t12p b1p b2p vcm vddd vdda second_transfer
 + ws12=5 ws3=12 ws4=8 wt12=10 wt34=24 wreset=2 cg=52f co=156f ct34=38f cb3=72f cb4=42f ct12=16f cb1=24f cb2=24f
 xsiden gn on t34n b3n b4n t12n b1n b2n vcm vddd vdda second_transfer
@@ -253,7 +265,8 @@ xloadn on 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 .ends
 
 .subckt bq2_ota2_hold vcm vbn vbp vbcn vbcp vdda vddd
-xamp gp gn op on vcm vddd 0 0 vddd vbn vbp vbcn vbcp vdda vddd looped
+xamp gp gn ip in op on cmc vcm vbn looped
+xota in ip op on cmc vcm vddd 0 0 vddd 0 vddd vbn vbp vbcn vbcp vdda 0 ota_fast
 xsidep gp op vcm vddd vdda second_hold ws12=5 ws4=8 wt34=24 wreset=2 cg=52f co=156f
 xsiden gn on vcm vddd vdda second_hold ws12=5 ws4=8 wt34=24 wreset=2 cg=52f co=156f
 xcbp gp op cu26
@@ -271,25 +284,43 @@ xbq2_ota1_hold vcm vbn vbp vbcn vbcp vdda vddd bq2_ota1_hold
 xbq2_ota2_transfer vcm vbn vbp vbcn vbcp vdda vddd bq2_ota2_transfer
 xbq2_ota2_hold vcm vbn vbp vbcn vbcp vdda vddd bq2_ota2_hold
 
-* clocked OTA for the common-mode step: 9-unit feedback, a 4-unit load on each output
+* Common-mode step with the CMFB clocked, on each OTA in biquad1's integrator that it serves, with the
+* section's wiring to ground. ota has C_A (23 units) as feedback and K3 (9 units) as load, ota_fast C_B
+* (9 units) and biquad2's K1 (4 units). The couplings between the sides carry no common-mode current.
 * 100 Mohm keeps the DC paths open over the transient.
 vclk clksource 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
 rclk clksource clk 50
 xclock clk vddd p1 p1b p1a p1ab p2 p2b p2a p2ab vddd 0 clockgen
+
 xcm cmin cmip cmop cmon cmcmc vcm p1 p1b p2 p2b 0 vddd vbn vbp vbcn vbcp vdda 0 ota
 ecmcm cmcm 0 vol='max(0, min({vdd}, v(vbn) + (v(cmop) + v(cmon))/2 - v(vcm)))'
 rcmcm cmcm cmcmc 100meg
 rcmdcp cmop cmip 100meg
 rcmdcn cmon cmin 100meg
-xcmfp cmip cmop cu9
-xcmfn cmin cmon cu9
-xcmlp cmop 0 cu4
-xcmln cmon 0 cu4
-ccmgp cmip 0 18f
-ccmgn cmin 0 18f
-ccmop cmop 0 54f
-ccmon cmon 0 54f
+xcmfp cmip cmop cu23
+xcmfn cmin cmon cu23
+xcmlp cmop 0 cu9
+xcmln cmon 0 cu9
+ccmgp cmip 0 {bq1_wire_g1}
+ccmgn cmin 0 {bq1_wire_g1}
+ccmop cmop 0 {bq1_wire_v1}
+ccmon cmon 0 {bq1_wire_v1}
 .nodeset v(cmop)={vdd/2} v(cmon)={vdd/2}
+
+xfast fastin fastip fastop faston fastcmc vcm p1 p1b p2 p2b 0 vddd vbn vbp vbcn vbcp vdda 0 ota_fast
+efastcm fastcm 0 vol='max(0, min({vdd}, v(vbn) + (v(fastop) + v(faston))/2 - v(vcm)))'
+rfastcm fastcm fastcmc 100meg
+rfastdcp fastop fastip 100meg
+rfastdcn faston fastin 100meg
+xfastfp fastip fastop cu9
+xfastfn fastin faston cu9
+xfastlp fastop 0 cu4
+xfastln faston 0 cu4
+cfastgp fastip 0 {bq1_wire_g2}
+cfastgn fastin 0 {bq1_wire_g2}
+cfastop fastop 0 {bq1_wire_out}
+cfaston faston 0 {bq1_wire_out}
+.nodeset v(fastop)={vdd/2} v(faston)={vdd/2}
 
 * The clock generator's latches can settle anywhere in the operating point, with p2 half on. clk is low
 * at t = 0, so the transient starts them in p2.
@@ -309,7 +340,7 @@ reset
 ac dec 40 10k 3G
 set voltage_plot = $curplot
 foreach loop bq1_ota1_transfer bq1_ota1_hold bq1_ota2_transfer bq1_ota2_hold bq2_ota1_transfer bq2_ota1_hold bq2_ota2_transfer bq2_ota2_hold
-  let tv_{$loop} = -(v(x{$loop}.gp) - v(x{$loop}.gn))/(v(x{$loop}.xamp.ip) - v(x{$loop}.xamp.in))
+  let tv_{$loop} = -(v(x{$loop}.gp) - v(x{$loop}.gn))/(v(x{$loop}.ip) - v(x{$loop}.in))
 end
 
 * current run
@@ -334,12 +365,14 @@ wrdata stability_loops.dat
 * common-mode step with the CMFB clocked
 alterparam inject=0
 reset
-save v(p2) v(vcm) v(cmop) v(cmon)
+save v(p2) v(vcm) v(cmop) v(cmon) v(fastop) v(faston)
 tran 0.2n 2.5u
 let phase2 = v(p2)
 let reference = v(vcm)
 let outp = v(cmop)
 let outn = v(cmon)
-wrdata stability_cm.dat phase2 reference outp outn
+let fast_outp = v(fastop)
+let fast_outn = v(faston)
+wrdata stability_cm.dat phase2 reference outp outn fast_outp fast_outn
 .endc
 .end

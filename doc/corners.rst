@@ -276,6 +276,59 @@ schematic OTA with the old estimates (64.7 degrees at worst, ss_cold), because t
 lower each loop's unity-gain frequency further below the OTA's second pole. The first drawn OTA gave no
 figure on four loops (``doc/failures.rst``).
 
+Stability loops on two OTAs, with the couplings between the sides
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Since the second integrators have an OTA of their own, the loops of each section's first OTA run on
+``ota`` and those of the second on ``ota_fast``, and the common-mode step is run on both, each in
+biquad1's integrator that it serves: ``ota`` with C_A as feedback and K3 as load, ``ota_fast`` with C_B
+and biquad2's K1, each with biquad1's extracted wiring to ground. The bench prints the overshoot of
+each (``cm_overshoot_ota_pct``, ``cm_overshoot_fast_pct``) and the worse of the two as
+``cm_overshoot_pct``.
+
+The wiring from a p net to an n net of biquad1 (outp to outn 66 fF, v1p to v1n 51 fF, g1p to g1n 33
+fF, b1p to b2n 0.2 fF, and so on) used to be lumped to ground on both sides, which left each loop's
+differential load short by that much. ``scripts/extracted_loads.py`` now writes each such coupling as
+a parameter of its own (``bq1_wire_v1p_v1n`` and the like) and a subcircuit, ``bq1_wiring``, that
+places them between the nets. Every biquad1 loop instantiates it, with the nets that it takes as vcm
+tied to vcm. The rest of each net's wiring stays lumped to ground, so v1's load to ground fell from 365
+to 286 fF and the output's from 269 to 192 fF. biquad2's loops keep their estimates.
+
+From the tree of this change, with both OTAs at their first cut (``signoff sim signoff/pohlowpass.toml
+stability --corner tt,ss_cold,ff_hot --schematic --samples 0 -j 3``, schematic OTAs and biquad1's
+extracted wiring, about 5 minutes of one core a corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop, phase margin (deg)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - biquad1 OTA1 (ota), transfer and hold
+     - 80.4, 82.3
+     - 86.4, 88.9
+     - 79.7, 81.8
+   * - biquad1 OTA2 (ota_fast), transfer and hold
+     - 87.0, 74.8
+     - 94.2, 78.3
+     - 86.3, 74.3
+   * - biquad2 OTA1 (ota), transfer and hold
+     - 81.4, 84.2
+     - 90.0, 92.8
+     - 80.0, 83.3
+   * - biquad2 OTA2 (ota_fast), transfer and hold
+     - 86.7, 74.8
+     - 94.3, 77.6
+     - 86.0, 74.2
+   * - common-mode overshoot, ota and ota_fast
+     - 0%, 0%
+     - 0%, 0%
+     - 0%, 0%
+
+The worst loop is biquad2's second OTA in its hold phase at ff_hot, 74.2 degrees, against the row's 60.
+These margins are not comparable with the tables above, because both OTAs have been resized since.
+
 Shortest benches at the crossings
 ---------------------------------
 

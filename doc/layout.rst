@@ -137,7 +137,8 @@ met by 6.5 dB there.
 
 The stability testbench takes biquad1's wiring loads from the same extraction
 (``scripts/extracted_loads.py``, committed as ``benches/stability_wiring.spice``, which signoff compares
-with a fresh one in every run).
+with a fresh one in every run). Each coupling from a p net to an n net is placed between the two nets,
+and the rest of each net's wiring is lumped to ground (``doc/corners.rst``).
 
 The planted layout fault (``tests/faults/k4_bottom_on_b3.patch``) types K4's bottom plate as K3's in the
 array's bank table. LVS finds 22 capacitor groups in the layout against 24 in the schematic.

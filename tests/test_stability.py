@@ -132,13 +132,14 @@ def phase2(time):
     return VDD * np.interp(phase, [0, 1e-9, 52e-9, 53e-9, PERIOD], [1, 0, 0, 1, 1])
 
 
-def cm_columns(responses, p1_responses=None, start=0.888, step=0.05, approach=0.0, stop=2.5e-6):
+def cm_columns(responses, p1_responses=None, start=0.888, step=0.05, approach=0.0, stop=2.5e-6, fast=None):
     """A vcm step of the given size at 1 us and an output common mode that follows it.
 
     The common mode is start + step * responses[k] at the end of the k-th p2 after the step (the last
     value holds after the list). During the p1 that follows it moves to start + step * p1_responses[k],
     or straight to the next value, and it settles to the next value during p2. Before the step it
-    starts approach * step away from start and halves that distance every cycle.
+    starts approach * step away from start and halves that distance every cycle. ota_fast's outputs
+    follow the fast responses in the same way, or the same ones.
     """
     time = np.arange(0, stop + 0.25e-9, 0.5e-9)
     ends = np.arange(2.5e-9, stop, PERIOD)
@@ -158,6 +159,14 @@ def cm_columns(responses, p1_responses=None, start=0.888, step=0.05, approach=0.
     points = np.column_stack([ends, ends + 4e-9, ends + 48e-9, ends + 80e-9]).ravel()
     values = np.column_stack([levels, p1, p1, following]).ravel()
     common = np.interp(time, points, values)
+    if fast is None:
+        fast_common = common
+    else:
+        fast_levels = levels.copy()
+        fast_levels[after] = held(fast)
+        fast_following = np.append(fast_levels[1:], fast_levels[-1])
+        fast_values = np.column_stack([fast_levels, fast_following, fast_following, fast_following]).ravel()
+        fast_common = np.interp(time, points, fast_values)
     reference = VDD / 2 + step * np.clip((time - STEP_AT) / 1e-9, 0, 1)
     return {
         "time": time,
@@ -165,6 +174,8 @@ def cm_columns(responses, p1_responses=None, start=0.888, step=0.05, approach=0.
         "reference": reference,
         "outp": common + 0.1,
         "outn": common - 0.1,
+        "fast_outp": fast_common + 0.05,
+        "fast_outn": fast_common - 0.05,
     }
 
 
@@ -220,6 +231,20 @@ def test_common_mode_still_moving(tmp_path):
         stability.common_mode_overshoot(tmp_path / "stability_cm.dat")
 
 
+@pytest.mark.parametrize("ota, fast, worst", [(OVERSHOOT, [0.3, 0.8, 1.0], 20.0), ([0.5, 1.0], OVERSHOOT, 20.0)])
+def test_worse_of_the_two_amplifiers(tmp_path, ota, fast, worst):
+    write(tmp_path / "stability_cm.dat", cm_columns(ota, fast=fast))
+    figures = stability.measure_common_mode(tmp_path / "stability_cm.dat")
+    assert figures["cm_overshoot_pct"] == pytest.approx(worst, abs=1e-6)
+    assert min(figures["cm_overshoot_ota_pct"], figures["cm_overshoot_fast_pct"]) == 0
+
+
+def test_fast_amplifier_still_moving_fails(tmp_path):
+    write(tmp_path / "stability_cm.dat", cm_columns(OVERSHOOT, fast=[1 - 0.8**k for k in range(15)]))
+    with pytest.raises(measure.MeasureError, match="fast_outp"):
+        stability.measure_common_mode(tmp_path / "stability_cm.dat")
+
+
 def test_no_vcm_step(tmp_path):
     write(tmp_path / "stability_cm.dat", cm_columns(OVERSHOOT, step=0.0))
     with pytest.raises(measure.MeasureError):
@@ -241,7 +266,7 @@ def test_script_prints_every_figure(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
-    names = {"pm_deg", "cm_overshoot_pct"}
+    names = {"pm_deg", "cm_overshoot_pct", "cm_overshoot_ota_pct", "cm_overshoot_fast_pct"}
     for loop in stability.LOOPS:
         names |= {f"pm_{loop}_deg", f"ugf_{loop}_mhz"}
     assert set(figures) == names

@@ -17,7 +17,9 @@ LOOPS = (
     "bq2_ota2_transfer",
     "bq2_ota2_hold",
 )
-CM_COLUMNS = ("time", "phase2", "reference", "outp", "outn")
+CM_COLUMNS = ("time", "phase2", "reference")
+# each OTA's outputs in the common-mode record, in the integrator that it serves
+CM_OUTPUTS = {"ota": ("outp", "outn"), "fast": ("fast_outp", "fast_outn")}
 SMALLEST_RESPONSE = 0.5
 SETTLED = 0.02
 LAST_SAMPLES = 3
@@ -72,9 +74,10 @@ def loop_figures(path):
     return figures
 
 
-def common_mode_overshoot(path):
+def common_mode_overshoot(path, outputs=CM_OUTPUTS["ota"]):
     """Overshoot in percent of the output common mode, sampled at the end of each p2, after the vcm step."""
-    data = read_data(path, CM_COLUMNS)
+    positive, negative = outputs
+    data = read_data(path, CM_COLUMNS + outputs)
     time, reference = data["time"], data["reference"]
 
     first, last = float(reference[0]), float(reference[-1])
@@ -87,7 +90,7 @@ def common_mode_overshoot(path):
     step = steps[0]
 
     ends = crossings(time, data["phase2"], mid_level(data["phase2"], "phase2"), "fall")
-    common = np.interp(ends, time, (data["outp"] + data["outn"]) / 2)
+    common = np.interp(ends, time, (data[positive] + data[negative]) / 2)
     before, after = common[ends < step], common[ends > step]
     if before.size == 0 or after.size < LAST_SAMPLES + 1:
         raise MeasureError(f"{path}: {before.size} p2 ends before the vcm step and {after.size} after")
@@ -96,17 +99,27 @@ def common_mode_overshoot(path):
     span = final - start
     if abs(span) < SMALLEST_RESPONSE * abs(last - first):
         raise MeasureError(
-            f"output common mode moves {1000 * span:.2f} mV for a {1000 * (last - first):.2f} mV vcm step"
+            f"{positive}, {negative}: output common mode moves {1000 * span:.2f} mV for a "
+            f"{1000 * (last - first):.2f} mV vcm step"
         )
     spread = np.max(np.abs(after[-LAST_SAMPLES:] - final))
     if spread > SETTLED * abs(span):
-        raise MeasureError(f"output common mode still moves by {1000 * spread:.3f} mV over the last p2 ends")
+        raise MeasureError(
+            f"{positive}, {negative}: output common mode still moves by {1000 * spread:.3f} mV over the last p2 ends"
+        )
     return max(0.0, float(np.max((after - final) / span)) * 100)
+
+
+def measure_common_mode(path):
+    figures = {f"cm_overshoot_{amplifier}_pct": common_mode_overshoot(path, outputs)
+               for amplifier, outputs in CM_OUTPUTS.items()}
+    figures["cm_overshoot_pct"] = max(figures.values())
+    return figures
 
 
 def measure(directory):
     figures = loop_figures(directory / "stability_loops.dat")
-    figures["cm_overshoot_pct"] = common_mode_overshoot(directory / "stability_cm.dat")
+    figures.update(measure_common_mode(directory / "stability_cm.dat"))
     return figures
 
 

@@ -1,9 +1,10 @@
-OTA open-loop gain, bandwidth, swing, tail headroom and supply current, one OTA of four on a shared bias
+OTA open-loop gain, bandwidth, swing, tail headroom, supply current and full steering of ota and ota_fast, two OTAs of four on a shared bias
 
-.param vicm=0 vdiff=0 off=0
+.param vicm=0 vdiff=0 off=0 steer=0 closed=1 hold=1e12
 
 vdda vdda 0 {vdd}
 vddut vddut 0 {vdd}
+vddfast vddfast 0 {vdd}
 vddd vddd 0 {vddd}
 vcm vcm 0 {vdd/2}
 
@@ -26,53 +27,66 @@ xbias pd pdb vbn vbp vbcn vbcp vdda 0 bias
 .param guess_vbn=0.72 guess_vbp={vdd-1.2} guess_vbcn=0.87 guess_vbcp={vdd-1.35}
 .nodeset v(vbn)={guess_vbn} v(vbp)={guess_vbp} v(vbcn)={guess_vbcn} v(vbcp)={guess_vbcp}
 .nodeset v(outp)={vdd/2 + vdiff/2} v(outn)={vdd/2 - vdiff/2} v(inp)={vdd/2 + vicm} v(inn)={vdd/2 + vicm}
-.nodeset v(l1p)={vdd/2} v(l1n)={vdd/2} v(l2p)={vdd/2} v(l2n)={vdd/2} v(l3p)={vdd/2} v(l3n)={vdd/2}
+.nodeset v(fastoutp)={vdd/2 + vdiff/2} v(fastoutn)={vdd/2 - vdiff/2} v(fastinp)={vdd/2 + vicm}
++ v(fastinn)={vdd/2 + vicm}
+.nodeset v(l1p)={vdd/2} v(l1n)={vdd/2} v(l2p)={vdd/2} v(l2n)={vdd/2}
 
-* device under test, 3 pF on each output
+* devices under test, 3 pF on each output
 xdut inp inn outp outn cmc vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vddut 0 ota
 cloadp outp 0 3p
 cloadn outn 0 3p
+xfast fastinp fastinn fastoutp fastoutn fastcmc vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vddfast 0 ota_fast
+cfastloadp fastoutp 0 3p
+cfastloadn fastoutn 0 3p
 
-* DC servo: input common mode at vcm + vicm, output difference at vdiff; open above a few mHz
-eservop servop 0 vol='max(0, min({vdd}, v(vcm) + {vicm} - (v(outp) - v(outn) - {vdiff})/2))'
-eservon servon 0 vol='max(0, min({vdd}, v(vcm) + {vicm} + (v(outp) - v(outn) - {vdiff})/2))'
+* Outputs held at vcm for the full-steering runs (hold=1), as in slewing into a large load; open otherwise
+rholdp outp vcm {hold}
+rholdn outn vcm {hold}
+rfastholdp fastoutp vcm {hold}
+rfastholdn fastoutn vcm {hold}
+
+* DC servo: input common mode at vcm + vicm, output difference at vdiff; open above a few mHz. closed=0
+* breaks it for the full-steering runs, which drive the inputs steer apart.
+eservop servop 0 vol='max(0, min({vdd}, v(vcm) + {vicm} + ({steer})/2 - {closed}*(v(outp) - v(outn) - {vdiff})/2))'
+eservon servon 0 vol='max(0, min({vdd}, v(vcm) + {vicm} - ({steer})/2 + {closed}*(v(outp) - v(outn) - {vdiff})/2))'
 lservop servop inp 1T
 lservon servon inn 1T
+efastservop fastservop 0
++ vol='max(0, min({vdd}, v(vcm) + {vicm} + ({steer})/2 - {closed}*(v(fastoutp) - v(fastoutn) - {vdiff})/2))'
+efastservon fastservon 0
++ vol='max(0, min({vdd}, v(vcm) + {vicm} - ({steer})/2 + {closed}*(v(fastoutp) - v(fastoutn) - {vdiff})/2))'
+lfastservop fastservop fastinp 1T
+lfastservon fastservon fastinn 1T
 vacp acp 0 dc 0 ac 0.5
 vacn acn 0 dc 0 ac -0.5
 cacp acp inp 1
 cacn acn inn 1
+cfastacp acp fastinp 1
+cfastacn acn fastinn 1
 
 * The CMFB capacitors hold no DC level in .op or .ac, so each OTA gets the level that its switched
 * capacitors settle to (cmc = vbn + output common mode - vcm), through an inductor that opens above DC.
 ecmdut cmdut 0 vol='max(0, min({vdd}, v(vbn) + (v(outp) + v(outn))/2 - v(vcm)))'
 lcmdut cmdut cmc 1G
+ecmfast cmfast 0 vol='max(0, min({vdd}, v(vbn) + (v(fastoutp) + v(fastoutn))/2 - v(vcm)))'
+lcmfast cmfast fastcmc 1G
 
-* three more OTAs on the bias lines, each as a unity-gain buffer
+* one more OTA of each kind on the bias lines, each as a unity-gain buffer, as in the filter
 xload1 l1n l1p l1p l1n cmc1 vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda 0 ota
-xload2 l2n l2p l2p l2n cmc2 vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda 0 ota
-xload3 l3n l3p l3p l3n cmc3 vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda 0 ota
+xload2 l2n l2p l2p l2n cmc2 vcm p1 p1b p2 p2b kill killb vbn vbp vbcn vbcp vdda 0 ota_fast
 ecm1 cm1 0 vol='max(0, min({vdd}, v(vbn) + (v(l1p) + v(l1n))/2 - v(vcm)))'
 lcm1 cm1 cmc1 1G
 ecm2 cm2 0 vol='max(0, min({vdd}, v(vbn) + (v(l2p) + v(l2n))/2 - v(vcm)))'
 lcm2 cm2 cmc2 1G
-ecm3 cm3 0 vol='max(0, min({vdd}, v(vbn) + (v(l3p) + v(l3n))/2 - v(vcm)))'
-lcm3 cm3 cmc3 1G
 
 .control
 * A failed operating point becomes a transient one, which the 1 T inductors keep far from DC.
 * Each operating point is checked against the servo and CMFB sources, and a miss ends the run.
 
-* supply current and gain at the input common mode of vcm
+* Supply current and gain at the input common mode of vcm. The first operating point only gives the
+* bias levels: at ff, 125 C, 1.71 V it came out of gmin stepping 0.14 mV off the DC loops, and the
+* second one, from its levels, is checked.
 op
-let loop_error = abs(v(inp) - v(servop)) + abs(v(inn) - v(servon)) + abs(v(cmc) - v(cmdut))
-let loop_error = loop_error + abs(v(cmc1) - v(cm1)) + abs(v(cmc2) - v(cm2)) + abs(v(cmc3) - v(cm3))
-if loop_error > 1e-4
-  echo "no operating point: the DC loops miss by $&loop_error V (vicm 0)"
-  quit 1
-end
-let supply_ua = -i(vddut)*1e6
-echo "ota_supply_ua = $&supply_ua"
 let level = v(vbn)
 alterparam guess_vbn = $&level
 let level = v(vbp)
@@ -84,11 +98,16 @@ alterparam guess_vbcp = $&level
 reset
 op
 let loop_error = abs(v(inp) - v(servop)) + abs(v(inn) - v(servon)) + abs(v(cmc) - v(cmdut))
-let loop_error = loop_error + abs(v(cmc1) - v(cm1)) + abs(v(cmc2) - v(cm2)) + abs(v(cmc3) - v(cm3))
+let loop_error = loop_error + abs(v(fastinp) - v(fastservop)) + abs(v(fastinn) - v(fastservon))
+let loop_error = loop_error + abs(v(fastcmc) - v(cmfast)) + abs(v(cmc1) - v(cm1)) + abs(v(cmc2) - v(cm2))
 if loop_error > 1e-4
-  echo "no operating point: the DC loops miss by $&loop_error V (vicm 0, second start)"
+  echo "no operating point: the DC loops miss by $&loop_error V (vicm 0)"
   quit 1
 end
+let supply_ua = -i(vddut)*1e6
+echo "ota_supply_ua = $&supply_ua"
+let supply_ua = -i(vddfast)*1e6
+echo "fast_supply_ua = $&supply_ua"
 ac dec 20 10 3G
 let gain = vdb(outp, outn)
 let phase = 180/pi*cph(v(outp) - v(outn))
@@ -101,6 +120,17 @@ echo "ota_ugf_mhz = $&ugf_mhz"
 meas ac phase_ugf find phase at=$&ugf
 let pm = 180 + phase_ugf
 echo "ota_pm_deg = $&pm"
+let fast_gain = vdb(fastoutp, fastoutn)
+let fast_phase = 180/pi*cph(v(fastoutp) - v(fastoutn))
+meas ac fast_dc_gain find fast_gain at=10
+meas ac fast_ugf when fast_gain=0
+echo "fast_dc_gain_db = $&fast_dc_gain"
+set fast_gain_ref = "$&fast_dc_gain"
+let ugf_mhz = fast_ugf/1e6
+echo "fast_ugf_mhz = $&ugf_mhz"
+meas ac fast_phase_ugf find fast_phase at=$&fast_ugf
+let pm = 180 + fast_phase_ugf
+echo "fast_pm_deg = $&pm"
 
 * Tail headroom at both ends of the input common-mode range. The NMOS pair leaves the tail
 * least below vcm, so the worse of the two is the figure.
@@ -108,7 +138,8 @@ alterparam vicm=0.05
 reset
 op
 let loop_error = abs(v(inp) - v(servop)) + abs(v(inn) - v(servon)) + abs(v(cmc) - v(cmdut))
-let loop_error = loop_error + abs(v(cmc1) - v(cm1)) + abs(v(cmc2) - v(cm2)) + abs(v(cmc3) - v(cm3))
+let loop_error = loop_error + abs(v(fastinp) - v(fastservop)) + abs(v(fastinn) - v(fastservon))
+let loop_error = loop_error + abs(v(fastcmc) - v(cmfast)) + abs(v(cmc1) - v(cm1)) + abs(v(cmc2) - v(cm2))
 if loop_error > 1e-4
   echo "no operating point: the DC loops miss by $&loop_error V (vicm +50 mV)"
   quit 1
@@ -116,11 +147,15 @@ end
 let tail_above = v(xdut.tail)
 echo "ota_tail_vds_above_v = $&tail_above"
 set above = "$&tail_above"
+let tail_above = v(xfast.tail)
+echo "fast_tail_vds_above_v = $&tail_above"
+set fast_above = "$&tail_above"
 alterparam vicm=-0.05
 reset
 op
 let loop_error = abs(v(inp) - v(servop)) + abs(v(inn) - v(servon)) + abs(v(cmc) - v(cmdut))
-let loop_error = loop_error + abs(v(cmc1) - v(cm1)) + abs(v(cmc2) - v(cm2)) + abs(v(cmc3) - v(cm3))
+let loop_error = loop_error + abs(v(fastinp) - v(fastservop)) + abs(v(fastinn) - v(fastservon))
+let loop_error = loop_error + abs(v(fastcmc) - v(cmfast)) + abs(v(cmc1) - v(cm1)) + abs(v(cmc2) - v(cm2))
 if loop_error > 1e-4
   echo "no operating point: the DC loops miss by $&loop_error V (vicm -50 mV)"
   quit 1
@@ -132,6 +167,13 @@ if tail_below < tail_vds
   let tail_vds = tail_below
 end
 echo "ota_tail_vds_v = $&tail_vds"
+let tail_below = v(xfast.tail)
+echo "fast_tail_vds_below_v = $&tail_below"
+let tail_vds = $fast_above
+if tail_below < tail_vds
+  let tail_vds = tail_below
+end
+echo "fast_tail_vds_v = $&tail_vds"
 
 * Swing label: the per-side output excursion from vcm at which the open-loop gain at 10 Hz has
 * fallen 6 dB below its balanced value, from a sweep of the output difference in 50 mV steps.
@@ -140,45 +182,125 @@ alterparam vicm=0
 set spread = 0
 set swing = 0
 set found = 0
+set fast_swing = 0
+set fast_found = 0
 repeat 32
   alterparam vdiff = $spread
   reset
   op
   let loop_error = abs(v(inp) - v(servop)) + abs(v(inn) - v(servon)) + abs(v(cmc) - v(cmdut))
-  let loop_error = loop_error + abs(v(cmc1) - v(cm1)) + abs(v(cmc2) - v(cm2)) + abs(v(cmc3) - v(cm3))
+  let loop_error = loop_error + abs(v(fastinp) - v(fastservop)) + abs(v(fastinn) - v(fastservon))
+  let loop_error = loop_error + abs(v(fastcmc) - v(cmfast)) + abs(v(cmc1) - v(cm1)) + abs(v(cmc2) - v(cm2))
   if loop_error > 1e-4
     echo "no operating point: the DC loops miss by $&loop_error V (output difference $spread V)"
     quit 1
   end
   ac lin 1 10 10
-  let fall = $gain_ref - vdb(outp, outn)
-  if fall > 6
-    set found = 1
-    break
-  end
   let half = $spread/2
-  set swing = "$&half"
+  if $found = 0
+    let fall = $gain_ref - vdb(outp, outn)
+    if fall > 6
+      set found = 1
+    else
+      set swing = "$&half"
+    end
+  end
+  if $fast_found = 0
+    let fall = $fast_gain_ref - vdb(fastoutp, fastoutn)
+    if fall > 6
+      set fast_found = 1
+    else
+      set fast_swing = "$&half"
+    end
+  end
+  if $found = 1
+    if $fast_found = 1
+      break
+    end
+  end
   let next = $spread + 0.05
   set spread = "$&next"
 end
 if $found = 1
   echo "ota_swing_v = $swing"
 else
-  echo "swing sweep ended without a 6 dB fall"
+  echo "ota swing sweep ended without a 6 dB fall"
+end
+if $fast_found = 1
+  echo "fast_swing_v = $fast_swing"
+else
+  echo "fast swing sweep ended without a 6 dB fall"
 end
 
-* power-down current of the bias and all four OTAs
+* Full steering: the servo opened, the inputs 0.6 V apart each way, well beyond the pair's linear range,
+* and the outputs held at vcm. The folding sources must carry more than the tail, or the cascodes on the
+* side that takes the tail turn off. The device lists follow the instance names of design/ota.spice and
+* design/ota_fast.spice, and a name that is gone voids the run.
+set ota_pmos = ( xcp1 xcp2 xcn1 xcn2 )
+set ota_nmos = ( xnp1 xnn1 )
+set fast_pmos = ( xcp1 xcp2 xcp3 xcp4 xcn1 xcn2 xcn3 xcn4 )
+set fast_nmos = ( xnp1 xnp2 xnn1 xnn2 )
 alterparam vdiff=0
+alterparam closed=0
+alterparam hold=1
+set ota_steer = 1
+set fast_steer = 1
+foreach steer 0.6 -0.6
+  alterparam steer=$steer
+  reset
+  op
+  let loop_error = abs(v(inp) - v(servop)) + abs(v(inn) - v(servon)) + abs(v(cmc) - v(cmdut))
+  let loop_error = loop_error + abs(v(fastinp) - v(fastservop)) + abs(v(fastinn) - v(fastservon))
+  let loop_error = loop_error + abs(v(fastcmc) - v(cmfast)) + abs(v(cmc1) - v(cm1)) + abs(v(cmc2) - v(cm2))
+  if loop_error > 1e-4
+    echo "no operating point: the DC loops miss by $&loop_error V (inputs $steer V apart)"
+    quit 1
+  end
+  foreach device $ota_pmos
+    let current = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[id])
+    if current < $ota_steer
+      set ota_steer = "$&current"
+    end
+  end
+  foreach device $ota_nmos
+    let current = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[id])
+    if current < $ota_steer
+      set ota_steer = "$&current"
+    end
+  end
+  foreach device $fast_pmos
+    let current = abs(@m.xfast.{$device}.msky130_fd_pr__pfet_01v8[id])
+    if current < $fast_steer
+      set fast_steer = "$&current"
+    end
+  end
+  foreach device $fast_nmos
+    let current = abs(@m.xfast.{$device}.msky130_fd_pr__nfet_01v8[id])
+    if current < $fast_steer
+      set fast_steer = "$&current"
+    end
+  end
+end
+let steer_ua = $ota_steer*1e6
+echo "ota_steer_ua = $&steer_ua"
+let steer_ua = $fast_steer*1e6
+echo "fast_steer_ua = $&steer_ua"
+
+* power-down current of the bias and all four OTAs
+alterparam closed=1
+alterparam hold=1e12
+alterparam steer=0
 alterparam off=1
 reset
 op
 let loop_error = abs(v(inp) - v(servop)) + abs(v(inn) - v(servon)) + abs(v(cmc) - v(cmdut))
-let loop_error = loop_error + abs(v(cmc1) - v(cm1)) + abs(v(cmc2) - v(cm2)) + abs(v(cmc3) - v(cm3))
+let loop_error = loop_error + abs(v(fastinp) - v(fastservop)) + abs(v(fastinn) - v(fastservon))
+let loop_error = loop_error + abs(v(fastcmc) - v(cmfast)) + abs(v(cmc1) - v(cm1)) + abs(v(cmc2) - v(cm2))
 if loop_error > 1e-4
   echo "no operating point: the DC loops miss by $&loop_error V (power-down)"
   quit 1
 end
-let pd_ua = -(i(vdda) + i(vddut))*1e6
+let pd_ua = -(i(vdda) + i(vddut) + i(vddfast))*1e6
 echo "ota_pd_ua = $&pd_ua"
 .endc
 .end

@@ -329,6 +329,66 @@ extracted wiring, about 5 minutes of one core a corner):
 The worst loop is biquad2's second OTA in its hold phase at ff_hot, 74.2 degrees, against the row's 60.
 These margins are not comparable with the tables above, because both OTAs have been resized since.
 
+OTA bench on both OTAs
+----------------------
+
+The OTA bench holds one ``ota`` and one ``ota_fast`` under test, each on its own supply and servo, and
+one more of each as a unity-gain buffer, so the shared bias carries the four OTAs of the filter. The
+figures of ``ota`` keep their names (``ota_dc_gain_db`` and so on) and those of ``ota_fast`` start with
+``fast_``. Each type has stretch rows for gain, tail headroom, swing and full steering in
+``signoff/pohlowpass.toml``, and ``signoff/crossings.toml`` has a swing row at the hot low-supply
+crossings for each, with the steering rows at all of its corners.
+
+The full-steering check opens the servo, drives the inputs 0.6 V apart each way and holds the outputs
+at vcm through 1 ohm, as when an OTA slews into a large load. On the side that takes the whole tail, the
+PMOS cascodes carry what the folding sources give beyond the tail. The bench prints the smallest current
+of any cascode device of each type (``ota_steer_ua``, ``fast_steer_ua``), and a row asks for 1 uA. The
+cascode names are listed in the deck, so a renamed device voids the run rather than being skipped.
+
+Both OTAs at their first cut, from the tree of this change (``signoff sim signoff/pohlowpass.toml ota
+--corner tt,ss_cold,ff_hot --schematic --samples 0 -j 3``, schematic, about 15 s a corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ota and ota_fast
+     - tt
+     - ss_cold
+     - ff_hot
+   * - DC gain (dB)
+     - 67.5, 67.3
+     - 66.2, 66.0
+     - 67.8, 67.3
+   * - unity-gain frequency (MHz), phase margin with 3 pF (deg)
+     - 70.7, 72.5 and 81.6, 77.5
+     - 60.5, 72.6 and 71.3, 79.8
+     - 81.8, 73.2 and 95.1, 77.8
+   * - worst tail Vds (V)
+     - 0.312, 0.270
+     - 0.229, 0.188
+     - 0.401, 0.355
+   * - swing per side (V)
+     - 0.525, 0.525
+     - 0.525, 0.525
+     - 0.475, 0.475
+   * - supply current (uA)
+     - 325, 502
+     - 237, 367
+     - 470, 727
+   * - smallest cascode current, fully steered (uA)
+     - 2.30, 0.28
+     - 0.85, 0.003
+     - 5.48, 1.82
+
+Both types fail the steering check somewhere. In ``ota`` the folding sources carry about 160 uA a side
+at tt against 162 uA in the tail, so with the pair fully steered the fold node on that side falls by
+0.18 V and its cascodes keep only 2.3 uA a device. ``ota_fast`` has 259 uA in its tail, and its cascodes
+there fall to 0.28 uA a device. The sources must carry clearly more than the tail for the cascodes to
+stay on while the OTA slews. At the four crossings (``signoff sim signoff/crossings.toml ota --corner
+ff_hot_low,ss_hot,ss_cold_rc_low,ff_hot_rc_high --schematic --samples 0 -j 3``) the swing per side was
+0.400, 0.375, 0.500 and 0.500 V for both types, and the steering figures 6.08 and 2.30, 5.70 and 1.87,
+2.02 and 0.12, and 2.97 and 0.69 uA.
+
 Shortest benches at the crossings
 ---------------------------------
 

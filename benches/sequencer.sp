@@ -5,8 +5,10 @@ Wake-up sequencer on transistors: clock edges from power-down release to ready, 
 
 vddd vddd 0 {vddd}
 
-* the filter benches' clock: 10 MHz, 1 ns edges through 50 ohm, rising through half swing at 0.5 ns + k 100 ns
-vclk clksource 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
+* The filter benches' clock: 10 MHz, 1 ns edges through 50 ohm, rising through half swing at 0.5 ns + k 100 ns.
+* duty places the clock-edge breakpoints of benches/edges.spice as well.
+.param duty=0.5
+vclk clksource 0 pulse(0 {vddd} 0 1n 1n {duty*100n - 1n} 100n)
 rclk clksource clk 50
 
 * The filter's gate and sequencer, hold = 20. The clock generator's input, 2.5 fF at typical, stands in

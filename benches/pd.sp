@@ -6,6 +6,8 @@ vinputp inputp 0 0.9
 vinputn inputn 0 0.9
 vpd pd 0 {vddd}
 
+.options klu
+
 .save i(vdda) i(vddd)
 .tran 1n 2u 0 2n
 

@@ -21,6 +21,8 @@ cclockgen clkg 0 2.5f
 .param release_ns=55.5
 vpd pd 0 pwl(0 {vddd} {(release_ns - 0.5) * 1e-9} {vddd} {(release_ns + 0.5) * 1e-9} 0)
 
+.options klu
+
 * ready is due on the edge at 2.2005 us; each run goes two edges further, so a late count still reads
 .save v(pd) v(clkg) v(ready)
 .tran 0.5n 2.45u 0 2n

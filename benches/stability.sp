@@ -330,6 +330,8 @@ cfaston faston 0 {bq1_wire_out}
 + v(xclock.off1)={vddd} v(xclock.off2)=0
 + v(p1)=0 v(p1a)=0 v(p1b)={vddd} v(p1ab)={vddd} v(p2)={vddd} v(p2a)={vddd} v(p2b)=0 v(p2ab)=0
 
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -58,6 +58,8 @@ vqpf qpf 0 0
 * forced start near the tt operating point
 .ic v(vbnf)=0.72 v(vbpf)={vdd-1.2} v(vbcnf)=0.87 v(vbcpf)={vdd-1.35}
 
+.options klu
+
 .save v(pdr) v(vdds) v(xbiasr.xstart.st) v(xbiass.xstart.st)
 .save i(vqnr) i(vqpr) i(vqns) i(vqps) i(vqnf) i(vqpf) i(vddf)
 .tran 1n 3u

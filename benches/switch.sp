@@ -24,6 +24,8 @@ vnsm1 nsm a -0.005
 vnsm2 nsm nsmb 0
 xnsm a nsmb on 0 nswitch
 
+.options klu
+
 .control
 save i(vtgp2) i(vtgm2) i(vnsp2) i(vnsm2)
 dc va 0.4 1.4 0.05

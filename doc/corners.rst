@@ -89,6 +89,59 @@ for no saving of time, and the 1 ns step stayed then. With ``reltol=1e-4`` it ga
 0.00098% drift in 2.3 times the CPU time, which shows that the drift over the last ten cycles at the
 default tolerance is mostly the solver's own wobble of about 30 uV on the differential output.
 
+KLU in the block benches
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every deck that runs no ``.noise`` was given ``.options klu`` where it lacked it (the thd decks take it
+from ``benches/thd_tone.spice``). Each was run at tt before and after on the same tree, one simulation
+a deck, with up to two others beside it on the 8 cores (``signoff sim signoff/pohlowpass.toml BENCH
+--corner tt --schematic --samples 0 -j 1``). Run times are the command's wall time. A figure without a
+tolerance above was taken to agree within 1%, as the currents are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures at tt, old and new
+     - Run time, old and new
+     - KLU
+   * - stability
+     - every figure unchanged in its printed digits (worst margin 74.774 deg, overshoots 0%)
+     - 236 and 179 s
+     - kept
+   * - sequencer
+     - 22 edges at all five release phases, both
+     - 72 and 63 s
+     - kept
+   * - pd
+     - 0.0030289 and 0.0030287 uA
+     - 25 and 21 s
+     - kept
+   * - startup
+     - 1.47305 and 1.47305 us, share 0.0886848 and 0.0886847%
+     - 3.5 and 2.5 s
+     - kept
+   * - switch
+     - every on-resistance unchanged (largest 220.771 ohm)
+     - under 1.5 s both
+     - kept
+   * - clockgen
+     - power-down current 0.000841 and 0.000860 uA (2.2%), supply current 60.829 and 60.840 uA, edges
+       unchanged
+     - 36 and 41 s
+     - not kept
+   * - vcmgen
+     - vcm error 10.7073 and 10.7078 mV, power-down current 1.78e-5 and 1.06e-5 uA (40%)
+     - 25 and 25 s
+     - not kept
+   * - ota
+     - every figure within 0.025% (power-down current 0.000468447 and 0.000468332 uA)
+     - 11 and 19 s, and 10.6 and 19.5 s when repeated
+     - not kept
+
+The clockgen and vcmgen benches move their power-down currents (0.84 nA and 18 pA) beyond the tolerance, and
+the ota bench, which runs many small operating points, is slower with KLU.
+
 Largest step of 2 ns
 ~~~~~~~~~~~~~~~~~~~~
 

@@ -30,7 +30,7 @@ test: rtl layout pytest
 # Each block's shortest bench at the crossings of passives against transistors, once, outside CI
 CROSSING_BENCHES = ota switch clockgen vcmgen startup stability pd sequencer response
 crossings: rtl
-	@status=0; for corner in ss_cold_rc_low ff_hot_rc_high ss_hot; do \
+	@status=0; for corner in ss_cold_rc_low ff_hot_rc_high ss_hot ff_cold_rc_high; do \
 	  signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) \
 	    --out build/crossings/$$corner || status=1; \
 	done; exit $$status

@@ -39,8 +39,15 @@ locked corner covers. They are corners of ``signoff/crossings.toml``:
      - 125 C
      - high
      - passives against transistors
+   * - ff_cold_rc_high
+     - ff
+     - 1.89 V
+     - -40 C
+     - high
+     - the bias start-up once stayed on here (design review C4)
 
-CI runs the THD and OTA swing rows at the two hot low-supply corners. ``make crossings`` runs each
+CI runs the THD and OTA swing rows at the two hot low-supply corners, and the bias start-up row
+(``bias_startup_fast_cold``, 2 us or less) at ff_cold_rc_high alone. ``make crossings`` runs each
 block's shortest bench once at every corner of that file.
 
 Changes to the benches' numerics
@@ -498,7 +505,10 @@ At ff_hot_rc_high the stability bench gave no figure. Its clocked common-mode re
 bench's 100 Mohm DC paths at 125 C, and the overshoot itself was not judged there. It stays listed in
 ``signoff/pending`` then. The bias start-up at ff, -40 C, 1.89 V with res high, the case that
 showed the start-up staying on, gave 1.60 us, a 0.17% share and st at 7 mV (``signoff sim
-signoff/crossings.toml startup --corner ff_hot_rc_high --at temp=-40``, run while designing).
+signoff/crossings.toml startup --corner ff_hot_rc_high --at temp=-40``, run while designing). That
+case is now the corner ff_cold_rc_high with a row of its own, and the startup bench gave the same
+there: 1.598 us, a 0.174% share and st at 7.0 mV (``signoff sim signoff/crossings.toml startup --corner
+ff_cold_rc_high --schematic --samples 0 -j 1``, schematic, tree of the start-up row).
 
 Once biquad1 was drawn, the benches that it reaches ran again at the three corners, with biquad1 from
 its extraction in the pd and response runs and its extracted wiring loads in the stability loops

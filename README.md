@@ -132,8 +132,8 @@ than 0.1% over its last ten cycles.
 
 Crossings that the ranges allow and no locked corner covers are corners of
 `signoff/crossings.toml`: THD and OTA swing at 125 C and 1.71 V with res and cap low, for fast and for
-slow transistors, run in CI. `make crossings` runs each block's shortest bench at every crossing once
-(`doc/corners.rst`).
+slow transistors, and the bias start-up at ff, -40 C, 1.89 V with res and cap high, run in CI.
+`make crossings` runs each block's shortest bench at every crossing once (`doc/corners.rst`).
 
 ## Use
 

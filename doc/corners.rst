@@ -93,8 +93,9 @@ below.
 
 A first try of a 2 ns largest step in the dc bench, before KLU, gave -0.00710 dB and 0.0028% drift
 for no saving of time, and the 1 ns step stayed then. With ``reltol=1e-4`` it gave -0.00746 dB and
-0.00098% drift in 2.3 times the CPU time, which shows that the drift over the last ten cycles at the
-default tolerance is mostly the solver's own wobble of about 30 uV on the differential output.
+0.00098% drift in 2.3 times the CPU time. Those were 7 us runs, in which the ring of the Q 1.31 section
+had died away and the drift left was the solver's own wobble. In the 5 us runs the ring dominates
+("What the drift is", below).
 
 KLU in the block benches
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -247,6 +248,127 @@ The last ten cycles of each dc run must move by less than 0.01% (design review R
 The figure stays listed in ``signoff/pending`` with its best figure. Between the default and the tight
 tolerance the gain moved by 0.0001 dB and the offset by 0.005 mV at tt, and between 5 and 6 us runs
 the gain at tt by 0.0005 dB, against the 0.15 dB limit.
+
+What the drift is
+~~~~~~~~~~~~~~~~~
+
+In the 5 us runs that CI makes, the drift is not the solver's wobble. It is the ring of the Q 1.31
+section, whose pole pair from ``scripts/zdesign.py`` sits at 458 kHz with a time constant of 0.84 us.
+The preload's 2% shortfall starts it, and under mismatch the offset starts it too, since the preload
+holds no offset. The solver's wobble only shows once the ring has died away.
+
+The runs below are single runs at tt on the schematic, from copies of ``benches/dc.sp`` in a scratch
+tree of commit 5153632 (``signoff sim ... --corner tt --schematic``, with up to seven other simulations
+on the 8 cores). Each copy ran for 10 us a polarity, and the drift was taken over the ten cycles that end
+at each time, the worse of the two polarities.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Preload
+     - 3 us
+     - 4 us
+     - 5 us
+     - 6 us
+     - 7 us
+     - 8 us
+     - 9 us
+     - 10 us
+   * - 98%, as landed
+     - 0.283%
+     - 0.095%
+     - 0.030%
+     - 0.0102%
+     - 0.0045%
+     - 0.0110%
+     - 0.0011%
+     - 0.0027%
+   * - 99%
+     - 0.148%
+     - 0.043%
+     - 0.0128%
+     - 0.0090%
+     - 0.0099%
+     - 0.0098%
+     - 0.0090%
+     - 0.0028%
+   * - 100%
+     - 0.0162%
+     - 0.0081%
+     - 0.0071%
+     - 0.0050%
+     - 0.0061%
+     - 0.0116%
+     - 0.0013%
+     - 0.0019%
+   * - output 98%, first integrators set off the ring (below)
+     - 0.0036%
+     - 0.0039%
+     - 0.0058%
+     - 0.0050%
+     - 0.0010%
+     - 0.0078%
+     - 0.0016%
+     - 0.0038%
+
+Up to 5 us the drift scales with the shortfall and falls by a factor of 3.1 a microsecond, as a 0.84 to
+0.9 us time constant gives. The error at the clock falls rings at 459 kHz. Beyond 6 us every preload
+reads between 0.001% and 0.012% in no order, and that floor is the solver's own wobble of 5 to 60 uV. The
+attempts above with 7 us runs measured that floor.
+
+The ring can be kept out of the runs without losing the check on a held filter. The output and biquad1's
+output stay at 98%, so a filter that holds its preload still reads -0.18 dB and is refused, and the two
+first integrators are set so that the start error lies in biquad1's own, faster modes (0.35 us). The
+ideal z-domain model gives 98.66% and 100.42% for them. Three runs with different first-integrator
+preloads gave the ring's amplitude as a linear function of the two, and its zero is at 98.800% for
+biquad1's first integrator and 100.591% for biquad2's. That preload cut the amplitude of the ring at
+t = 0 from 10.2 mV to 0.3 mV and the drift at 5 us from 0.030% to 0.0058%, and the gain moved by
+0.0004 dB.
+
+Under mismatch the offset starts the same ring, and no preload can hold it. Three fixed-seed samples at
+tt with the 5 us deck (``signoff sim signoff/pohlowpass.toml dc --corner tt --schematic --samples 3``),
+as landed and with the preload above (not landed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Offset
+     - Drift as landed
+     - Drift with the preload above
+     - Ring at t = 0 from the preload, as landed and above
+     - Ring at t = 0 common to both polarities
+   * - nominal
+     - 0.0 mV
+     - 0.030%
+     - 0.0058%
+     - 10.2 and 0.34 mV
+     - 0.1 to 0.3 mV
+   * - sample 1
+     - 2.1 mV
+     - 0.031%
+     - 0.0044%
+     - 9.9 and 0.42 mV
+     - 3.3 to 3.5 mV
+   * - sample 2
+     - -5.8 mV
+     - 0.043%
+     - 0.016%
+     - 10.5 and 0.17 mV
+     - 4.8 to 5.0 mV
+   * - sample 3
+     - -1.6 mV
+     - 0.035%
+     - 0.013%
+     - 10.2 and 0.17 mV
+     - 3.8 to 3.9 mV
+
+The ring's amplitudes come from a fit of the error at the clock falls from 1.5 to 5 us to the section's
+pole pair. The part that is the same in both polarities grows with the mismatch, and it keeps two of the
+three samples over 0.01% with the preload above. The deck was therefore left as it is, and
+``dc_settling`` stays in ``signoff/pending`` with this cause. A longer run would take the ring out (it
+falls by about 30 in 3 us), but it would raise CI's core time, and the solver's floor of up to 0.012% would
+still remain at the default tolerance.
 
 DC gain and offset over 100 mismatch samples
 --------------------------------------------

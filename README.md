@@ -220,9 +220,9 @@ ff_hot, with spikes at the phase edges that settle within the phase. The filter'
 this error, which moves only the common mode, but a stage that uses vcm as its own reference sees it.
 No whole-filter run prints vcm yet.
 
-The dc bench's last ten cycles move by up to 0.0185% in the mismatch samples, against the 0.01% that
-the design review asked for. At the default solver tolerance most of it is ngspice's own wobble of
-about 30 uV (`doc/corners.rst`).
+The dc bench's last ten cycles move by up to 0.050% in the mismatch samples of CI's 5 us runs, against
+the 0.01% that the design review asked for. Most of it is the ring of the Q 1.31 section, started by the
+preload's 2% shortfall and by the offset, which the preload does not hold (`doc/corners.rst`).
 
 ## Files
 

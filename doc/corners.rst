@@ -511,6 +511,14 @@ extracted wiring, about 5 minutes of one core a corner):
 The worst loop is biquad2's second OTA in its hold phase at ff_hot, 74.2 degrees, against the row's 60.
 These margins are not comparable with the tables above, because both OTAs have been resized since.
 
+The same deck with the couplings lumped to ground as before (the loads of commit bec70e3 and an empty
+``bq1_wiring``, from a scratch tree, same command) shows what the change moves. With the couplings
+between the nets, the unity-gain frequencies of biquad1's four loops are 1.3 to 7.2% lower at each corner
+(the hold loop of its second OTA 132.7 against 125.4 MHz at tt), and their margins move by 1.7 degrees
+at most: 74.2 against 74.8 degrees for that loop at tt, 79.2 against 78.3 at ss_cold and 73.6 against
+74.3 at ff_hot, lumped first. biquad2's loops are unchanged, and the common-mode overshoot stays 0% for
+both OTAs.
+
 OTA bench on both OTAs
 ----------------------
 

@@ -5,8 +5,10 @@ Wake-up sequencer on transistors: clock edges from power-down release to ready, 
 
 vddd vddd 0 {vddd}
 
-* the filter benches' clock: 10 MHz, 1 ns edges through 50 ohm, rising through half swing at 0.5 ns + k 100 ns
-vclk clksource 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
+* The filter benches' clock: 10 MHz, 1 ns edges through 50 ohm, rising through half swing at 0.5 ns + k 100 ns.
+* duty places the clock-edge breakpoints of benches/edges.spice as well.
+.param duty=0.5
+vclk clksource 0 pulse(0 {vddd} 0 1n 1n {duty*100n - 1n} 100n)
 rclk clksource clk 50
 
 * The filter's gate and sequencer, hold = 20. The clock generator's input, 2.5 fF at typical, stands in
@@ -18,6 +20,8 @@ cclockgen clkg 0 2.5f
 * pd falls through half swing at release_ns, over 1 ns
 .param release_ns=55.5
 vpd pd 0 pwl(0 {vddd} {(release_ns - 0.5) * 1e-9} {vddd} {(release_ns + 0.5) * 1e-9} 0)
+
+.options klu
 
 * ready is due on the edge at 2.2005 us; each run goes two edges further, so a late count still reads
 .save v(pd) v(clkg) v(ready)

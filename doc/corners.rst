@@ -39,8 +39,15 @@ locked corner covers. They are corners of ``signoff/crossings.toml``:
      - 125 C
      - high
      - passives against transistors
+   * - ff_cold_rc_high
+     - ff
+     - 1.89 V
+     - -40 C
+     - high
+     - the bias start-up once stayed on here (design review C4)
 
-CI runs the THD and OTA swing rows at the two hot low-supply corners. ``make crossings`` runs each
+CI runs the THD and OTA swing rows at the two hot low-supply corners, and the bias start-up row
+(``bias_startup_fast_cold``, 2 us or less) at ff_cold_rc_high alone. ``make crossings`` runs each
 block's shortest bench once at every corner of that file.
 
 Changes to the benches' numerics
@@ -86,8 +93,62 @@ below.
 
 A first try of a 2 ns largest step in the dc bench, before KLU, gave -0.00710 dB and 0.0028% drift
 for no saving of time, and the 1 ns step stayed then. With ``reltol=1e-4`` it gave -0.00746 dB and
-0.00098% drift in 2.3 times the CPU time, which shows that the drift over the last ten cycles at the
-default tolerance is mostly the solver's own wobble of about 30 uV on the differential output.
+0.00098% drift in 2.3 times the CPU time. Those were 7 us runs, in which the ring of the Q 1.31 section
+had died away and the drift left was the solver's own wobble. In the 5 us runs the ring dominates
+("What the drift is", below).
+
+KLU in the block benches
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every deck that runs no ``.noise`` was given ``.options klu`` where it lacked it (the thd decks take it
+from ``benches/thd_tone.spice``). Each was run at tt before and after on the same tree, one simulation
+a deck, with up to two others beside it on the 8 cores (``signoff sim signoff/pohlowpass.toml BENCH
+--corner tt --schematic --samples 0 -j 1``). Run times are the command's wall time. A figure without a
+tolerance above was taken to agree within 1%, as the currents are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures at tt, old and new
+     - Run time, old and new
+     - KLU
+   * - stability
+     - every figure unchanged in its printed digits (worst margin 74.774 deg, overshoots 0%)
+     - 236 and 179 s
+     - kept
+   * - sequencer
+     - 22 edges at all five release phases, both
+     - 72 and 63 s
+     - kept
+   * - pd
+     - 0.0030289 and 0.0030287 uA
+     - 25 and 21 s
+     - kept
+   * - startup
+     - 1.47305 and 1.47305 us, share 0.0886848 and 0.0886847%
+     - 3.5 and 2.5 s
+     - kept
+   * - switch
+     - every on-resistance unchanged (largest 220.771 ohm)
+     - under 1.5 s both
+     - kept
+   * - clockgen
+     - power-down current 0.000841 and 0.000860 uA (2.2%), supply current 60.829 and 60.840 uA, edges
+       unchanged
+     - 36 and 41 s
+     - not kept
+   * - vcmgen
+     - vcm error 10.7073 and 10.7078 mV, power-down current 1.78e-5 and 1.06e-5 uA (40%)
+     - 25 and 25 s
+     - not kept
+   * - ota
+     - every figure within 0.025% (power-down current 0.000468447 and 0.000468332 uA)
+     - 11 and 19 s, and 10.6 and 19.5 s when repeated
+     - not kept
+
+The clockgen and vcmgen benches move their power-down currents (0.84 nA and 18 pA) beyond the tolerance, and
+the ota bench, which runs many small operating points, is slower with KLU.
 
 Largest step of 2 ns
 ~~~~~~~~~~~~~~~~~~~~
@@ -188,6 +249,127 @@ The figure stays listed in ``signoff/pending`` with its best figure. Between the
 tolerance the gain moved by 0.0001 dB and the offset by 0.005 mV at tt, and between 5 and 6 us runs
 the gain at tt by 0.0005 dB, against the 0.15 dB limit.
 
+What the drift is
+~~~~~~~~~~~~~~~~~
+
+In the 5 us runs that CI makes, the drift is not the solver's wobble. It is the ring of the Q 1.31
+section, whose pole pair from ``scripts/zdesign.py`` sits at 458 kHz with a time constant of 0.84 us.
+The preload's 2% shortfall starts it, and under mismatch the offset starts it too, since the preload
+holds no offset. The solver's wobble only shows once the ring has died away.
+
+The runs below are single runs at tt on the schematic, from copies of ``benches/dc.sp`` in a scratch
+tree of commit 5153632 (``signoff sim ... --corner tt --schematic``, with up to seven other simulations
+on the 8 cores). Each copy ran for 10 us a polarity, and the drift was taken over the ten cycles that end
+at each time, the worse of the two polarities.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Preload
+     - 3 us
+     - 4 us
+     - 5 us
+     - 6 us
+     - 7 us
+     - 8 us
+     - 9 us
+     - 10 us
+   * - 98%, as landed
+     - 0.283%
+     - 0.095%
+     - 0.030%
+     - 0.0102%
+     - 0.0045%
+     - 0.0110%
+     - 0.0011%
+     - 0.0027%
+   * - 99%
+     - 0.148%
+     - 0.043%
+     - 0.0128%
+     - 0.0090%
+     - 0.0099%
+     - 0.0098%
+     - 0.0090%
+     - 0.0028%
+   * - 100%
+     - 0.0162%
+     - 0.0081%
+     - 0.0071%
+     - 0.0050%
+     - 0.0061%
+     - 0.0116%
+     - 0.0013%
+     - 0.0019%
+   * - output 98%, first integrators set off the ring (below)
+     - 0.0036%
+     - 0.0039%
+     - 0.0058%
+     - 0.0050%
+     - 0.0010%
+     - 0.0078%
+     - 0.0016%
+     - 0.0038%
+
+Up to 5 us the drift scales with the shortfall and falls by a factor of 3.1 a microsecond, as a 0.84 to
+0.9 us time constant gives. The error at the clock falls rings at 459 kHz. Beyond 6 us every preload
+reads between 0.001% and 0.012% in no order, and that floor is the solver's own wobble of 5 to 60 uV. The
+attempts above with 7 us runs measured that floor.
+
+The ring can be kept out of the runs without losing the check on a held filter. The output and biquad1's
+output stay at 98%, so a filter that holds its preload still reads -0.18 dB and is refused, and the two
+first integrators are set so that the start error lies in biquad1's own, faster modes (0.35 us). The
+ideal z-domain model gives 98.66% and 100.42% for them. Three runs with different first-integrator
+preloads gave the ring's amplitude as a linear function of the two, and its zero is at 98.800% for
+biquad1's first integrator and 100.591% for biquad2's. That preload cut the amplitude of the ring at
+t = 0 from 10.2 mV to 0.3 mV and the drift at 5 us from 0.030% to 0.0058%, and the gain moved by
+0.0004 dB.
+
+Under mismatch the offset starts the same ring, and no preload can hold it. Three fixed-seed samples at
+tt with the 5 us deck (``signoff sim signoff/pohlowpass.toml dc --corner tt --schematic --samples 3``),
+as landed and with the preload above (not landed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Offset
+     - Drift as landed
+     - Drift with the preload above
+     - Ring at t = 0 from the preload, as landed and above
+     - Ring at t = 0 common to both polarities
+   * - nominal
+     - 0.0 mV
+     - 0.030%
+     - 0.0058%
+     - 10.2 and 0.34 mV
+     - 0.1 to 0.3 mV
+   * - sample 1
+     - 2.1 mV
+     - 0.031%
+     - 0.0044%
+     - 9.9 and 0.42 mV
+     - 3.3 to 3.5 mV
+   * - sample 2
+     - -5.8 mV
+     - 0.043%
+     - 0.016%
+     - 10.5 and 0.17 mV
+     - 4.8 to 5.0 mV
+   * - sample 3
+     - -1.6 mV
+     - 0.035%
+     - 0.013%
+     - 10.2 and 0.17 mV
+     - 3.8 to 3.9 mV
+
+The ring's amplitudes come from a fit of the error at the clock falls from 1.5 to 5 us to the section's
+pole pair. The part that is the same in both polarities grows with the mismatch, and it keeps two of the
+three samples over 0.01% with the preload above. The deck was therefore left as it is, and
+``dc_settling`` stays in ``signoff/pending`` with this cause. A longer run would take the ring out (it
+falls by about 30 in 3 us), but it would raise CI's core time, and the solver's floor of up to 0.012% would
+still remain at the default tolerance.
+
 DC gain and offset over 100 mismatch samples
 --------------------------------------------
 
@@ -276,6 +458,127 @@ schematic OTA with the old estimates (64.7 degrees at worst, ss_cold), because t
 lower each loop's unity-gain frequency further below the OTA's second pole. The first drawn OTA gave no
 figure on four loops (``doc/failures.rst``).
 
+Stability loops on two OTAs, with the couplings between the sides
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Since the second integrators have an OTA of their own, the loops of each section's first OTA run on
+``ota`` and those of the second on ``ota_fast``, and the common-mode step is run on both, each in
+biquad1's integrator that it serves: ``ota`` with C_A as feedback and K3 as load, ``ota_fast`` with C_B
+and biquad2's K1, each with biquad1's extracted wiring to ground. The bench prints the overshoot of
+each (``cm_overshoot_ota_pct``, ``cm_overshoot_fast_pct``) and the worse of the two as
+``cm_overshoot_pct``.
+
+The wiring from a p net to an n net of biquad1 (outp to outn 66 fF, v1p to v1n 51 fF, g1p to g1n 33
+fF, b1p to b2n 0.2 fF, and so on) used to be lumped to ground on both sides, which left each loop's
+differential load short by that much. ``scripts/extracted_loads.py`` now writes each such coupling as
+a parameter of its own (``bq1_wire_v1p_v1n`` and the like) and a subcircuit, ``bq1_wiring``, that
+places them between the nets. Every biquad1 loop instantiates it, with the nets that it takes as vcm
+tied to vcm. The rest of each net's wiring stays lumped to ground, so v1's load to ground fell from 365
+to 286 fF and the output's from 269 to 192 fF. biquad2's loops keep their estimates.
+
+From the tree of this change, with both OTAs at their first cut (``signoff sim signoff/pohlowpass.toml
+stability --corner tt,ss_cold,ff_hot --schematic --samples 0 -j 3``, schematic OTAs and biquad1's
+extracted wiring, about 5 minutes of one core a corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop, phase margin (deg)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - biquad1 OTA1 (ota), transfer and hold
+     - 80.4, 82.3
+     - 86.4, 88.9
+     - 79.7, 81.8
+   * - biquad1 OTA2 (ota_fast), transfer and hold
+     - 87.0, 74.8
+     - 94.2, 78.3
+     - 86.3, 74.3
+   * - biquad2 OTA1 (ota), transfer and hold
+     - 81.4, 84.2
+     - 90.0, 92.8
+     - 80.0, 83.3
+   * - biquad2 OTA2 (ota_fast), transfer and hold
+     - 86.7, 74.8
+     - 94.3, 77.6
+     - 86.0, 74.2
+   * - common-mode overshoot, ota and ota_fast
+     - 0%, 0%
+     - 0%, 0%
+     - 0%, 0%
+
+The worst loop is biquad2's second OTA in its hold phase at ff_hot, 74.2 degrees, against the row's 60.
+These margins are not comparable with the tables above, because both OTAs have been resized since.
+
+The same deck with the couplings lumped to ground as before (the loads of commit bec70e3 and an empty
+``bq1_wiring``, from a scratch tree, same command) shows what the change moves. With the couplings
+between the nets, the unity-gain frequencies of biquad1's four loops are 1.3 to 7.2% lower at each corner
+(the hold loop of its second OTA 132.7 against 125.4 MHz at tt), and their margins move by 1.7 degrees
+at most: 74.2 against 74.8 degrees for that loop at tt, 79.2 against 78.3 at ss_cold and 73.6 against
+74.3 at ff_hot, lumped first. biquad2's loops are unchanged, and the common-mode overshoot stays 0% for
+both OTAs.
+
+OTA bench on both OTAs
+----------------------
+
+The OTA bench holds one ``ota`` and one ``ota_fast`` under test, each on its own supply and servo, and
+one more of each as a unity-gain buffer, so the shared bias carries the four OTAs of the filter. The
+figures of ``ota`` keep their names (``ota_dc_gain_db`` and so on) and those of ``ota_fast`` start with
+``fast_``. Each type has stretch rows for gain, tail headroom, swing and full steering in
+``signoff/pohlowpass.toml``, and ``signoff/crossings.toml`` has a swing row at the hot low-supply
+crossings for each, with the steering rows at all of its corners.
+
+The full-steering check opens the servo, drives the inputs 0.6 V apart each way and holds the outputs
+at vcm through 1 ohm, as when an OTA slews into a large load. On the side that takes the whole tail, the
+PMOS cascodes carry what the folding sources give beyond the tail. The bench prints the smallest current
+of any cascode device of each type (``ota_steer_ua``, ``fast_steer_ua``), and a row asks for 1 uA. The
+cascode names are listed in the deck, so a renamed device voids the run rather than being skipped.
+
+Both OTAs at their first cut, from the tree of this change (``signoff sim signoff/pohlowpass.toml ota
+--corner tt,ss_cold,ff_hot --schematic --samples 0 -j 3``, schematic, about 15 s a corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ota and ota_fast
+     - tt
+     - ss_cold
+     - ff_hot
+   * - DC gain (dB)
+     - 67.5, 67.3
+     - 66.2, 66.0
+     - 67.8, 67.3
+   * - unity-gain frequency (MHz), phase margin with 3 pF (deg)
+     - 70.7, 72.5 and 81.6, 77.5
+     - 60.5, 72.6 and 71.3, 79.8
+     - 81.8, 73.2 and 95.1, 77.8
+   * - worst tail Vds (V)
+     - 0.312, 0.270
+     - 0.229, 0.188
+     - 0.401, 0.355
+   * - swing per side (V)
+     - 0.525, 0.525
+     - 0.525, 0.525
+     - 0.475, 0.475
+   * - supply current (uA)
+     - 325, 502
+     - 237, 367
+     - 470, 727
+   * - smallest cascode current, fully steered (uA)
+     - 2.30, 0.28
+     - 0.85, 0.003
+     - 5.48, 1.82
+
+Both types fail the steering check somewhere. In ``ota`` the folding sources carry about 160 uA a side
+at tt against 162 uA in the tail, so with the pair fully steered the fold node on that side falls by
+0.18 V and its cascodes keep only 2.3 uA a device. ``ota_fast`` has 259 uA in its tail, and its cascodes
+there fall to 0.28 uA a device. The sources must carry clearly more than the tail for the cascodes to
+stay on while the OTA slews. At the four crossings (``signoff sim signoff/crossings.toml ota --corner
+ff_hot_low,ss_hot,ss_cold_rc_low,ff_hot_rc_high --schematic --samples 0 -j 3``) the swing per side was
+0.400, 0.375, 0.500 and 0.500 V for both types, and the steering figures 6.08 and 2.30, 5.70 and 1.87,
+2.02 and 0.12, and 2.97 and 0.69 uA.
+
 Shortest benches at the crossings
 ---------------------------------
 
@@ -332,7 +635,10 @@ At ff_hot_rc_high the stability bench gave no figure. Its clocked common-mode re
 bench's 100 Mohm DC paths at 125 C, and the overshoot itself was not judged there. It stays listed in
 ``signoff/pending`` then. The bias start-up at ff, -40 C, 1.89 V with res high, the case that
 showed the start-up staying on, gave 1.60 us, a 0.17% share and st at 7 mV (``signoff sim
-signoff/crossings.toml startup --corner ff_hot_rc_high --at temp=-40``, run while designing).
+signoff/crossings.toml startup --corner ff_hot_rc_high --at temp=-40``, run while designing). That
+case is now the corner ff_cold_rc_high with a row of its own, and the startup bench gave the same
+there: 1.598 us, a 0.174% share and st at 7.0 mV (``signoff sim signoff/crossings.toml startup --corner
+ff_cold_rc_high --schematic --samples 0 -j 1``, schematic, tree of the start-up row).
 
 Once biquad1 was drawn, the benches that it reaches ran again at the three corners, with biquad1 from
 its extraction in the pd and response runs and its extracted wiring loads in the stability loops

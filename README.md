@@ -132,8 +132,8 @@ than 0.1% over its last ten cycles.
 
 Crossings that the ranges allow and no locked corner covers are corners of
 `signoff/crossings.toml`: THD and OTA swing at 125 C and 1.71 V with res and cap low, for fast and for
-slow transistors, run in CI. `make crossings` runs each block's shortest bench at every crossing once
-(`doc/corners.rst`).
+slow transistors, and the bias start-up at ff, -40 C, 1.89 V with res and cap high, run in CI.
+`make crossings` runs each block's shortest bench at every crossing once (`doc/corners.rst`).
 
 ## Use
 
@@ -220,9 +220,9 @@ ff_hot, with spikes at the phase edges that settle within the phase. The filter'
 this error, which moves only the common mode, but a stage that uses vcm as its own reference sees it.
 No whole-filter run prints vcm yet.
 
-The dc bench's last ten cycles move by up to 0.0185% in the mismatch samples, against the 0.01% that
-the design review asked for. At the default solver tolerance most of it is ngspice's own wobble of
-about 30 uV (`doc/corners.rst`).
+The dc bench's last ten cycles move by up to 0.050% in the mismatch samples of CI's 5 us runs, against
+the 0.01% that the design review asked for. Most of it is the ring of the Q 1.31 section, started by the
+preload's 2% shortfall and by the offset, which the preload does not hold (`doc/corners.rst`).
 
 ## Files
 

@@ -45,33 +45,33 @@ xin8 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.
 xt1 tail nb vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xt2 tail nb vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
-* PMOS sources, 11 units a side, so each carries the whole tail and one unit more when the pair is
-* fully steered and no cascode cuts off; L 0.75 matches the bias mirror and sets the gain
-xsp1 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.9062 as=29.9062 pd=206.83 ps=206.83
-xsp2 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.9062 as=29.9062 pd=206.83 ps=206.83
-xsp3 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.9062 as=29.9062 pd=206.83 ps=206.83
-xsp4 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.9062 as=29.9062 pd=206.83 ps=206.83
-xsn1 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.9062 as=29.9062 pd=206.83 ps=206.83
-xsn2 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.9062 as=29.9062 pd=206.83 ps=206.83
-xsn3 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.9062 as=29.9062 pd=206.83 ps=206.83
-xsn4 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=103.125 l=0.75 ad=29.9062 as=29.9062 pd=206.83 ps=206.83
+* PMOS sources, 12 units a side, two more than the tail, so a cascode still carries about 6 uA when the
+* pair is fully steered at ss_cold; L 0.75 matches the bias mirror and sets the gain
+xsp1 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=112.5 l=0.75 ad=32.625 as=32.625 pd=225.58 ps=225.58
+xsp2 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=112.5 l=0.75 ad=32.625 as=32.625 pd=225.58 ps=225.58
+xsp3 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=112.5 l=0.75 ad=32.625 as=32.625 pd=225.58 ps=225.58
+xsp4 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=112.5 l=0.75 ad=32.625 as=32.625 pd=225.58 ps=225.58
+xsn1 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=112.5 l=0.75 ad=32.625 as=32.625 pd=225.58 ps=225.58
+xsn2 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=112.5 l=0.75 ad=32.625 as=32.625 pd=225.58 ps=225.58
+xsn3 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=112.5 l=0.75 ad=32.625 as=32.625 pd=225.58 ps=225.58
+xsn4 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=112.5 l=0.75 ad=32.625 as=32.625 pd=225.58 ps=225.58
 
 * PMOS cascodes, short for the fold-node pole
-xcp1 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=63.5 l=0.5 ad=18.415 as=18.415 pd=127.58 ps=127.58
-xcp2 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=63.5 l=0.5 ad=18.415 as=18.415 pd=127.58 ps=127.58
-xcn1 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=63.5 l=0.5 ad=18.415 as=18.415 pd=127.58 ps=127.58
-xcn2 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=63.5 l=0.5 ad=18.415 as=18.415 pd=127.58 ps=127.58
+xcp1 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=69 l=0.5 ad=20.01 as=20.01 pd=138.58 ps=138.58
+xcp2 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=69 l=0.5 ad=20.01 as=20.01 pd=138.58 ps=138.58
+xcn1 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=69 l=0.5 ad=20.01 as=20.01 pd=138.58 ps=138.58
+xcn2 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=69 l=0.5 ad=20.01 as=20.01 pd=138.58 ps=138.58
 
 * NMOS cascodes, wide for a low saturation voltage and L 0.75 for their output resistance.
 * The bias unit's cascode runs at the same density, so vbcn leaves the sinks their margin.
-xnp1 outp ncb sp vss sky130_fd_pr__nfet_01v8 w=162 l=0.75 ad=46.98 as=46.98 pd=324.58 ps=324.58
-xnn1 outn ncb sn vss sky130_fd_pr__nfet_01v8 w=162 l=0.75 ad=46.98 as=46.98 pd=324.58 ps=324.58
+xnp1 outp ncb sp vss sky130_fd_pr__nfet_01v8 w=189 l=0.75 ad=54.81 as=54.81 pd=378.58 ps=378.58
+xnn1 outn ncb sn vss sky130_fd_pr__nfet_01v8 w=189 l=0.75 ad=54.81 as=54.81 pd=378.58 ps=378.58
 
-* NMOS sinks, 6 units a side, half on the bias line and half under CMFB control
-xbp1 sp nb vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
-xbn1 sn nb vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
-xmp1 sp cmc vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
-xmn1 sn cmc vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+* NMOS sinks, 7 units a side, half on the bias line and half under CMFB control
+xbp1 sp nb vss vss sky130_fd_pr__nfet_01v8 w=31.5 l=1 ad=9.135 as=9.135 pd=63.58 ps=63.58
+xbn1 sn nb vss vss sky130_fd_pr__nfet_01v8 w=31.5 l=1 ad=9.135 as=9.135 pd=63.58 ps=63.58
+xmp1 sp cmc vss vss sky130_fd_pr__nfet_01v8 w=31.5 l=1 ad=9.135 as=9.135 pd=63.58 ps=63.58
+xmn1 sn cmc vss vss sky130_fd_pr__nfet_01v8 w=31.5 l=1 ad=9.135 as=9.135 pd=63.58 ps=63.58
 
 * CMFB sense capacitors
 xccp cmc outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -37,42 +37,42 @@ xin4 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=5
 xt1 tail nb vss vss sky130_fd_pr__nfet_01v8 w=81 l=1 ad=23.49 as=23.49 pd=162.58 ps=162.58
 xt2 tail nb vss vss sky130_fd_pr__nfet_01v8 w=81 l=1 ad=23.49 as=23.49 pd=162.58 ps=162.58
 
-* PMOS sources, 19 units a side, so each carries the whole tail and one unit more when the pair is
-* fully steered and no cascode cuts off
-xsp1 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
-xsp2 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
-xsp3 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
-xsp4 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
-xsp5 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
-xsp6 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
-xsn1 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
-xsn2 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
-xsn3 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
-xsn4 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
-xsn5 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
-xsn6 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=118.75 l=0.75 ad=34.4375 as=34.4375 pd=238.08 ps=238.08
+* PMOS sources, 21 units a side, three more than the tail, so a cascode still carries about 4 uA when the
+* pair is fully steered at ss_cold
+xsp1 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=131.25 l=0.75 ad=38.0625 as=38.0625 pd=263.08 ps=263.08
+xsp2 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=131.25 l=0.75 ad=38.0625 as=38.0625 pd=263.08 ps=263.08
+xsp3 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=131.25 l=0.75 ad=38.0625 as=38.0625 pd=263.08 ps=263.08
+xsp4 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=131.25 l=0.75 ad=38.0625 as=38.0625 pd=263.08 ps=263.08
+xsp5 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=131.25 l=0.75 ad=38.0625 as=38.0625 pd=263.08 ps=263.08
+xsp6 fp pb vdda vdda sky130_fd_pr__pfet_01v8 w=131.25 l=0.75 ad=38.0625 as=38.0625 pd=263.08 ps=263.08
+xsn1 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=131.25 l=0.75 ad=38.0625 as=38.0625 pd=263.08 ps=263.08
+xsn2 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=131.25 l=0.75 ad=38.0625 as=38.0625 pd=263.08 ps=263.08
+xsn3 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=131.25 l=0.75 ad=38.0625 as=38.0625 pd=263.08 ps=263.08
+xsn4 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=131.25 l=0.75 ad=38.0625 as=38.0625 pd=263.08 ps=263.08
+xsn5 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=131.25 l=0.75 ad=38.0625 as=38.0625 pd=263.08 ps=263.08
+xsn6 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=131.25 l=0.75 ad=38.0625 as=38.0625 pd=263.08 ps=263.08
 
 * PMOS cascodes, short for the fold-node pole
-xcp1 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
-xcp2 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
-xcp3 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
-xcp4 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
-xcn1 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
-xcn2 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
-xcn3 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
-xcn4 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xcp1 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=60.5 l=0.5 ad=17.545 as=17.545 pd=121.58 ps=121.58
+xcp2 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=60.5 l=0.5 ad=17.545 as=17.545 pd=121.58 ps=121.58
+xcp3 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=60.5 l=0.5 ad=17.545 as=17.545 pd=121.58 ps=121.58
+xcp4 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=60.5 l=0.5 ad=17.545 as=17.545 pd=121.58 ps=121.58
+xcn1 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=60.5 l=0.5 ad=17.545 as=17.545 pd=121.58 ps=121.58
+xcn2 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=60.5 l=0.5 ad=17.545 as=17.545 pd=121.58 ps=121.58
+xcn3 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=60.5 l=0.5 ad=17.545 as=17.545 pd=121.58 ps=121.58
+xcn4 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=60.5 l=0.5 ad=17.545 as=17.545 pd=121.58 ps=121.58
 
 * NMOS cascodes, at the bias unit's density as in the precision OTA
-xnp1 outp ncb sp vss sky130_fd_pr__nfet_01v8 w=135 l=0.75 ad=39.15 as=39.15 pd=270.58 ps=270.58
-xnp2 outp ncb sp vss sky130_fd_pr__nfet_01v8 w=135 l=0.75 ad=39.15 as=39.15 pd=270.58 ps=270.58
-xnn1 outn ncb sn vss sky130_fd_pr__nfet_01v8 w=135 l=0.75 ad=39.15 as=39.15 pd=270.58 ps=270.58
-xnn2 outn ncb sn vss sky130_fd_pr__nfet_01v8 w=135 l=0.75 ad=39.15 as=39.15 pd=270.58 ps=270.58
+xnp1 outp ncb sp vss sky130_fd_pr__nfet_01v8 w=162 l=0.75 ad=46.98 as=46.98 pd=324.58 ps=324.58
+xnp2 outp ncb sp vss sky130_fd_pr__nfet_01v8 w=162 l=0.75 ad=46.98 as=46.98 pd=324.58 ps=324.58
+xnn1 outn ncb sn vss sky130_fd_pr__nfet_01v8 w=162 l=0.75 ad=46.98 as=46.98 pd=324.58 ps=324.58
+xnn2 outn ncb sn vss sky130_fd_pr__nfet_01v8 w=162 l=0.75 ad=46.98 as=46.98 pd=324.58 ps=324.58
 
-* NMOS sinks, 10 units a side, half on the bias line and half under CMFB control
-xbp1 sp nb vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
-xbn1 sn nb vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
-xmp1 sp cmc vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
-xmn1 sn cmc vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+* NMOS sinks, 12 units a side, half on the bias line and half under CMFB control
+xbp1 sp nb vss vss sky130_fd_pr__nfet_01v8 w=54 l=1 ad=15.66 as=15.66 pd=108.58 ps=108.58
+xbn1 sn nb vss vss sky130_fd_pr__nfet_01v8 w=54 l=1 ad=15.66 as=15.66 pd=108.58 ps=108.58
+xmp1 sp cmc vss vss sky130_fd_pr__nfet_01v8 w=54 l=1 ad=15.66 as=15.66 pd=108.58 ps=108.58
+xmn1 sn cmc vss vss sky130_fd_pr__nfet_01v8 w=54 l=1 ad=15.66 as=15.66 pd=108.58 ps=108.58
 
 * Differential load of 0.39 pF, switched in on p1 only. In that hold phase the feedback factor
 * is near one and the load light, and the capacitor holds the phase margin above 60 deg. In p2,

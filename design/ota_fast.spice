@@ -53,14 +53,14 @@ xsn5 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=131.25 l=0.75 ad=38.0625 as=38.06
 xsn6 fn pb vdda vdda sky130_fd_pr__pfet_01v8 w=131.25 l=0.75 ad=38.0625 as=38.0625 pd=263.08 ps=263.08
 
 * PMOS cascodes, short for the fold-node pole
-xcp1 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=60.5 l=0.5 ad=17.545 as=17.545 pd=121.58 ps=121.58
-xcp2 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=60.5 l=0.5 ad=17.545 as=17.545 pd=121.58 ps=121.58
-xcp3 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=60.5 l=0.5 ad=17.545 as=17.545 pd=121.58 ps=121.58
-xcp4 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=60.5 l=0.5 ad=17.545 as=17.545 pd=121.58 ps=121.58
-xcn1 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=60.5 l=0.5 ad=17.545 as=17.545 pd=121.58 ps=121.58
-xcn2 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=60.5 l=0.5 ad=17.545 as=17.545 pd=121.58 ps=121.58
-xcn3 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=60.5 l=0.5 ad=17.545 as=17.545 pd=121.58 ps=121.58
-xcn4 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=60.5 l=0.5 ad=17.545 as=17.545 pd=121.58 ps=121.58
+xcp1 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xcp2 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xcp3 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xcp4 outp pcb fp vdda sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xcn1 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xcn2 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xcn3 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xcn4 outn pcb fn vdda sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * NMOS cascodes, at the bias unit's density as in the precision OTA
 xnp1 outp ncb sp vss sky130_fd_pr__nfet_01v8 w=162 l=0.75 ad=46.98 as=46.98 pd=324.58 ps=324.58

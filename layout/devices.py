@@ -223,7 +223,8 @@ def tap_ring(canvas, box, kind, width=340, metal_across=True):
     for number, side in enumerate(sides):
         canvas.rect("tap", side)
         canvas.rect("li", side)
-        inset = side.grown(-85) if number < 2 else side.grown(-85, -300)
+        # contacts 0.2 um short of the ring's corners, where licon.7 wants 0.12 um of tap one way
+        inset = side.grown(-200, -85) if number < 2 else side.grown(-85, -300)
         canvas.cuts("licon", inset)
         if metal_across or number >= 2:
             canvas.rect("met1", side)

@@ -1,4 +1,5 @@
-"""The folded-cascode OTA (cell ota), with its CMFB and bias gates."""
+"""The two folded-cascode OTAs (cells ota and ota_fast), each with its CMFB and bias gates, from one set of
+drawing steps and a table of sizes."""
 
 from devices import Box, Canvas, mos, tap_ring, mim, grid, SD
 
@@ -11,17 +12,7 @@ SMALL_PITCH = 1700      # small devices, with a met1 riser in each gap
 GROUP_STEP = 3000       # room for two gate risers after a group of small devices
 MIM_GAP = 1600          # capm to capm, as a bottom plate is unrelated met3 to the next capm (1.34 um)
 RAIL = 2000             # power pins and trunks
-
-HALF_WIDTH = 36000      # substrate ring, inner edge from the centre line
-WELL_HALF_WIDTH = 33100  # well ring, inner edge
 PIN_HEIGHT = 1600       # pins fill the 1.5 um strip along the lower edge
-
-SOURCE_WIDTH, SOURCE_FINGERS = 9750, 10       # a 97.5 um unit
-CASCODE_WIDTH, CASCODE_FINGERS = 6250, 24     # 150 um a side
-PAIR_WIDTH = 6250                             # four fingers a unit
-TAIL_WIDTH, TAIL_FINGERS = 6300, 20
-NCASCODE_WIDTH, NCASCODE_FINGERS = 8100, 20
-SINK_WIDTH = 6750                             # two fingers a unit, two units a device
 
 # Trunks by their x from the centre line. The cell is mirror-symmetric in its wiring: side p (outp, fp, sp,
 # tp, bp, inn) is on the left and side n on the right, common nets are on the centre line or split into a
@@ -29,16 +20,61 @@ SINK_WIDTH = 6750                             # two fingers a unit, two units a 
 PIN_X = {"cmc": 0, "outp": -11000, "outn": 11000, "inn": -15200, "inp": 15200, "killb": -18200, "kill": 18200,
          "vbn": -19600, "vbcn": 19600, "vbp": -21000, "vbcp": 21000, "p1": -22400, "p1b": 22400, "p2": -23800,
          "p2b": 23800, "vcm": 25200}
-INNER_X = {"fp": -4500, "sp": -4500, "fn": 4500, "sn": 4500, "pcb": 0, "pb": -25400}
+INNER_X = {"fp": -4500, "sp": -4500, "fn": 4500, "sn": 4500, "pcb": 0}
 SPLIT_X = {"cmc": 2800, "nb": 12400, "ncb": 13800}
 RAILS_X = {"vdda": 31800, "vss": 34500}
-MIRROR = {"inp": "inn", "fp": "fn", "sp": "sn", "outp": "outn", "tp": "tn", "bp": "bn", "vbp": "vbcp", "vbn": "vbcn"}
+MIRROR = {"inp": "inn", "fp": "fn", "sp": "sn", "outp": "outn", "tp": "tn", "bp": "bn", "vbp": "vbcp", "vbn": "vbcn",
+          "dp": "dn"}
 MIRROR.update({value: key for key, value in MIRROR.items()})
 
-# matched rows, left to right
-PAIR = ["dummy", "inp", "inn", "inn", "inp", "inn", "inp", "inp", "inn", "dummy"]
-SOURCES_LOW = ["dummy", "fp", "fn", "fp", "fn", "fp", "dummy"]
-SOURCES_HIGH = ["dummy", "fn", "fp", "fn", "fp", "fn", "dummy"]
+# Each cell's sizes, as drawn from design/ota.spice and design/ota_fast.spice. A device of the schematic is
+# one or more units here, each unit a row entry of fingers x finger width (nm). The matched rows list their
+# units left to right, and each is the mirror image of itself with p and n exchanged. Both source rows hold
+# fp and fn alternately, one the other's mirror, so each side has its centroid on the block's centre.
+CELLS = {
+    "ota": {
+        "half_width": 36000,            # substrate ring, inner edge from the centre line
+        "well_half_width": 33100,       # well ring, inner edge
+        "pair": ["dummy"] + ["inp", "inn", "inn", "inp", "inn", "inp", "inp", "inn"] * 2 + ["dummy"],
+        "pair_unit": (2, 12500, 1000),  # 8 x 25/1 a side
+        "tail": (20, 4500, 1000),       # 2 x 45/1
+        "sources": ["fp", "fn", "fp", "fn"],
+        "source_unit": (11, 9375),      # 4 x 103.125/0.75 a side
+        "pcascode": (20, 6350),         # 2 x 63.5/0.5 a side
+        "ncascode": (20, 8100),         # 162/0.75 a side
+        "sink_unit": (2, 6750),         # 27/1, two units a device
+        "mims": [("xccp", 10000, "cmc", "outp"), ("xcsp", 7000, "bp", "tp"),
+                 ("xcsn", 7000, "bn", "tn"), ("xccn", 10000, "cmc", "outn")],
+        "load": None,
+        "small_tracks": 14,
+        "small_order": None,
+        "pb_x": -25400,                 # pb's trunk, inside the source rows' gate pads
+    },
+    "ota_fast": {
+        "half_width": 43000,
+        "well_half_width": 40100,
+        "pair": ["dummy", "inp", "inn", "inn", "inp", "inn", "inp", "inp", "inn", "dummy"],
+        "pair_unit": (4, 6250, 500),    # 4 x 25/0.5 a side
+        "tail": (20, 8100, 1000),       # 2 x 81/1
+        "sources": ["fp", "fn", "fp", "fn", "fp", "fn"],
+        "source_unit": (10, 11875),     # 6 x 118.75/0.75 a side
+        "pcascode": (32, 6875),         # 4 x 55/0.5 a side
+        "ncascode": (30, 9000),         # 2 x 135/0.75 a side
+        "sink_unit": (2, 11250),        # 45/1, two units a device
+        "mims": [("xcd1", 9850, "dp", "dn"), ("xccp", 10000, "cmc", "outp"), ("xcsp", 7000, "bp", "tp"),
+                 ("xcsn", 7000, "bn", "tn"), ("xccn", 10000, "cmc", "outn"), ("xcd2", 9850, "dn", "dp")],
+        # xdn1/xdp1 (4/0.15 and 14.4/0.35) as 4 fingers of 1 um and 16 of 0.9 um
+        "load": ("tgate", ("p1", "p1b"), ((4, 1000), (16, 900)), [("dp", "outp")]),
+        "small_tracks": 17,
+        # dp and dn side by side between two static lines, away from the clocks, because either plate
+        # floats once p1 falls and a clock beside one of them only would kick the two apart
+        "small_order": [["pb", "nb"], ["killb"], ["vbp", "vbcp", "cmc"], ["pcb"], ["vbn", "vbcn"], ["ncb"], ["dp"],
+                        ["dn"], ["kill"], ["vcm"], ["tp", "tn"], ["p2"], ["p2b"], ["bp", "bn"], ["p1"], ["p1b"],
+                        ["outp", "outn"]],
+        "pb_x": -36500,                 # outside the gate pads, as the rows reach past the bias trunks
+    },
+}
+
 SINKS = ["dummy", "bp", "mn", "mp", "bn", "bn", "mp", "mn", "bp", "dummy"]
 SINK_NETS = {"bp": ("sp", "nb"), "bn": ("sn", "nb"), "mp": ("sp", "cmc"), "mn": ("sn", "cmc")}
 
@@ -51,25 +87,20 @@ SMALL_SIDES = {
         ("well pull", (None, "killb"), 420, [("pb", "vdda")]),
         ("tgate", ("killb", "kill"), 420, [("pb", "vbp"), ("nb", "vbn")]),
         ("kill pull", ("kill", None), 420, [("nb", "vss")]),
-        ("tgate", ("p1", "p1b"), 1000, [("tp", "vcm"), ("bp", "nb")]),
-        ("tgate", ("p2", "p2b"), 1000, [("tp", "outp"), ("bp", "cmc")]),
+        ("tgate", ("p2", "p2b"), 1000, [("tp", "vcm"), ("bp", "nb")]),
+        ("tgate", ("p1", "p1b"), 1000, [("tp", "outp"), ("bp", "cmc")]),
         ("kill pull", ("kill", None), 420, [("outp", "vss")]),
     ],
     1: [
         ("well pull", (None, "killb"), 420, [("pcb", "vdda")]),
         ("tgate", ("killb", "kill"), 420, [("pcb", "vbcp"), ("ncb", "vbcn")]),
         ("kill pull", ("kill", None), 420, [("ncb", "vss")]),
-        ("tgate", ("p1", "p1b"), 1000, [("tn", "vcm"), ("bn", "nb")]),
-        ("tgate", ("p2", "p2b"), 1000, [("tn", "outn"), ("bn", "cmc")]),
+        ("tgate", ("p2", "p2b"), 1000, [("tn", "vcm"), ("bn", "nb")]),
+        ("tgate", ("p1", "p1b"), 1000, [("tn", "outn"), ("bn", "cmc")]),
         ("kill pull", ("kill", None), 420, [("outn", "vss")]),
     ],
 }
-SMALL_LEFT = -23630
 KINDS = {"well pull": (None, "pfet_hvt"), "kill pull": ("nfet", None), "tgate": ("nfet_lvt", "pfet_lvt")}
-
-# MIM row, with side, top plate and bottom plate
-MIMS = [("xcd1", 9850, "outp", "outn"), ("xccp", 10000, "cmc", "outp"), ("xcsp", 7000, "bp", "tp"),
-        ("xcsn", 7000, "bn", "tn"), ("xccn", 10000, "cmc", "outn"), ("xcd2", 9850, "outn", "outp")]
 
 # Track order of the channels where a pair of nets both run the full width, bottom track first. A pair
 # shares a track where its halves do not meet, and X@L and X@R are the halves of a split net. In the sink
@@ -102,6 +133,7 @@ class Channel:
         self.split = split
         self.whole = whole
         self.risers = []
+        self.movable = []
         self.crossings = []
         self.after = {}
         self.y = {}
@@ -120,6 +152,30 @@ class Channel:
     def riser(self, net, x, y):
         self.risers.append((self.key(net, x), grid(x), y))
 
+    def strap_riser(self, net, x, y, strap):
+        """A riser that may slide along its strap, away from the other row's risers."""
+        self.movable.append((net, grid(x), y, strap))
+
+    def place_movable(self):
+        """Moves each sliding riser by the least distance that clears the risers coming from the other
+        side. The distance from the centre line decides, so mirrored risers stay mirrored."""
+        fixed = list(self.risers)
+        for net, x, y, strap in self.movable:
+            side = 1 if x > self.centre else -1
+            distance = abs(x - self.centre)
+            below = y < self.bottom
+            others = [x2 for other, x2, y2 in fixed if other != self.key(net, x) and (y2 < self.bottom) != below]
+            for step in range(200):
+                trial = distance + (step + 1) // 2 * 50 * (1 if step % 2 else -1)
+                x_new = self.centre + side * trial
+                inside = strap.left + 200 <= x_new <= strap.right - 200
+                if inside and all(abs(x_new - x2) >= RISER + 180 for x2 in others):
+                    break
+            else:
+                raise ValueError(f"no place for a riser of {net} near {x}")
+            self.risers.append((self.key(net, x_new), grid(x_new), y))
+        self.movable = []
+
     def cross(self, net, x):
         self.crossings.append((self.key(net, x), x))
 
@@ -131,6 +187,7 @@ class Channel:
         """Mirrored nets share a track where their spans do not meet, so every track is symmetric about the
         centre line. Where risers from below and from above meet at one x, the net from below needs the
         lower track, so a net waits until the nets it must clear are placed."""
+        self.place_movable()
         spans = {}
         for net, x, _ in self.risers:
             left, right = spans.get(net, (x, x))
@@ -285,7 +342,7 @@ def strap_risers(channel, net, strap, places):
     """Risers at the given fractions of the strap from its inner end, placed clear of the other row's."""
     for place in places:
         x = strap.left + place * strap.width if strap.xmid > channel.centre else strap.right - place * strap.width
-        channel.riser(net, grid(x), strap.ymid)
+        channel.strap_riser(net, grid(x), strap.ymid, strap)
 
 
 def tap_stripe(canvas, box, kind, contacts=None):
@@ -302,32 +359,62 @@ def rail_stack(canvas, x, bottom, top):
     canvas.via("met1", "met3", Box(x - RAIL // 2, bottom, x + RAIL // 2, top))
 
 
-def small_devices(canvas, centre, y_n, channel, y_p):
+def small_groups(spec, side):
+    """This side's groups of small devices, the load's switch (ota_fast) innermost."""
+    groups = list(SMALL_SIDES[side])
+    if spec["load"]:
+        kind, gates, sizes, nets = spec["load"]
+        if side > 0:
+            nets = [(MIRROR.get(drain, drain), MIRROR.get(source, source)) for drain, source in nets]
+        groups.append((kind, gates, sizes, nets))
+    return groups
+
+
+def device_sizes(kind, width):
+    """Fingers and finger width of each half, and how far past its offset the device reaches."""
+    if isinstance(width, tuple):
+        (fingers_n, width_n), (fingers_p, width_p) = width
+    else:
+        fingers_n, width_n, fingers_p, width_p = 1, width, 1, width
+    length_p = 350 if KINDS[kind][1] == "pfet_lvt" else 150
+    shift_p = -200 if length_p == 350 else 0
+    end = max(fingers_n * (150 + SD) + SD, shift_p + fingers_p * (length_p + SD) + SD)
+    return (fingers_n, width_n), (fingers_p, width_p, length_p, shift_p), end
+
+
+def group_length(kind, width, count):
+    end = device_sizes(kind, width)[2]
+    return (count - 1) * (SMALL_PITCH + end - 730) + end + 2270
+
+
+def small_devices(canvas, spec, centre, y_n, channel, y_p):
     """NMOS below the small channel and PMOS above it. The two halves of a tgate share one drain riser,
     and their sources meet on a riser in the gap on the outer side."""
-    for side, groups in SMALL_SIDES.items():
+    well_edge = spec["well_half_width"] + 340
+    for side in SMALL_SIDES:
+        groups = small_groups(spec, side)
+
         def place(offset, width):
             return centre + offset if side < 0 else centre - offset - width
 
         def at(offset):
             return centre + offset if side < 0 else centre - offset
 
-        offset = SMALL_LEFT
+        offset = -530 - sum(group_length(kind, width, len(nets)) for kind, _, width, nets in groups)
         for kind, (gate_n, gate_p), width, nets in groups:
             kind_n, kind_p = KINDS[kind]
+            (fingers_n, width_n), (fingers_p, width_p, length_p, shift_p), end = device_sizes(kind, width)
             group_n, group_p = [], []
             for drain, source in nets:
-                drain_x = at(offset + 150 + SD + 145)  # drain contacts of a one-finger L 0.15
+                drain_x = at(offset + 150 + SD + 145)  # first drain contacts of an L 0.15
                 if kind_n:
-                    lower = mos(canvas, place(offset, 150 + 2 * SD), y_n, kind_n, width, 150, 1, "top")
+                    lower = mos(canvas, place(offset, fingers_n * (150 + SD) + SD), y_n, kind_n, width_n, 150,
+                                fingers_n, "top")
                     channel.riser(drain, drain_x, lower["drain"].ymid)
                     group_n.append(lower)
-                if kind_p == "pfet_lvt":
-                    upper = mos(canvas, place(offset - 200, 350 + 2 * SD), y_p, kind_p, width, 350, 1, "bottom")
-                    channel.riser(drain, drain_x, upper["drain"].ymid)
-                    group_p.append(upper)
-                elif kind_p:
-                    upper = mos(canvas, place(offset, 150 + 2 * SD), y_p, kind_p, width, 150, 1, "bottom")
+                if kind_p:
+                    upper = mos(canvas, place(offset + shift_p, fingers_p * (length_p + SD) + SD), y_p, kind_p,
+                                width_p, length_p, fingers_p, "bottom")
                     channel.riser(drain, drain_x, upper["drain"].ymid)
                     group_p.append(upper)
 
@@ -343,18 +430,20 @@ def small_devices(canvas, centre, y_n, channel, y_p):
                     canvas.rect("met1", Box(strap.left, 200, strap.right, strap.top))
                 else:
                     strap = upper["source"]
-                    edge = centre + side * (WELL_HALF_WIDTH + 340)
+                    edge = centre + side * well_edge
                     canvas.rect("met1", Box(min(edge, strap.left), strap.bottom, max(edge, strap.right), strap.top))
-                offset += SMALL_PITCH
+                offset += SMALL_PITCH + end - 730
 
             # gate lines, out past the group towards the centre
-            last = offset - SMALL_PITCH
-            for gate_net, group, pad_offset in ((gate_n, group_n, last + 1230), (gate_p, group_p, last + 1930)):
+            last = offset - (SMALL_PITCH + end - 730)
+            nmos_end = fingers_n * (150 + SD) + SD
+            for gate_net, group, pad_offset in ((gate_n, group_n, last + nmos_end + 500),
+                                                (gate_p, group_p, last + end + 1200)):
                 if group:
                     join_gates(canvas, group)
                     pad = gate_pad(canvas, group[-1]["gate"], at(pad_offset))
                     channel.riser(gate_net, at(pad_offset), pad.ymid)
-            offset += GROUP_STEP - SMALL_PITCH
+            offset = last + end + 2270
 
     # kill pull of cmc on the centre line
     pull = mos(canvas, centre + 700 - 150 - SD - 145, y_n, "nfet", 420, 150, 1, "top")
@@ -365,12 +454,13 @@ def small_devices(canvas, centre, y_n, channel, y_p):
     channel.riser("kill", centre - 700, pad.ymid)
 
 
-def mim_places(centre):
+def mim_places(spec, centre):
     """Left edge of each capm and the x of its two plate stubs, the right half's mirrored."""
-    total = sum(side for _, side, _, _ in MIMS) + MIM_GAP * (len(MIMS) - 1)
+    mims = spec["mims"]
+    total = sum(side for _, side, _, _ in mims) + MIM_GAP * (len(mims) - 1)
     x = centre - total // 2
     places = []
-    for name, side, top_net, bottom_net in MIMS:
+    for name, side, top_net, bottom_net in mims:
         inner, outer = x + 600, x + side - 600
         if x > centre:
             inner, outer = outer, inner
@@ -379,9 +469,9 @@ def mim_places(centre):
     return places
 
 
-def mim_row(canvas, trunks, centre, bottom):
+def mim_row(canvas, spec, trunks, centre, bottom):
     capms = {}
-    for name, side, _, _, x, bottom_stub, top_stub in mim_places(centre):
+    for name, side, _, _, x, bottom_stub, top_stub in mim_places(spec, centre):
         capm = mim(canvas, x, bottom, side, side)
         capms[name] = capm
         trunks.reach(name + ".bottom", capm.bottom - 140, capm.bottom - 140)
@@ -394,10 +484,12 @@ def mim_row(canvas, trunks, centre, bottom):
     return max(capm.top for capm in capms.values()) + 140
 
 
-def draw(layout):
-    canvas = Canvas(layout, "ota")
+def draw(layout, name="ota"):
+    spec = CELLS[name]
+    half_width, well_half_width = spec["half_width"], spec["well_half_width"]
+    canvas = Canvas(layout, name)
     trunks = Trunks(canvas)
-    centre = HALF_WIDTH + 465  # ring implant edges at x = 0 and y = 0
+    centre = half_width + 465  # ring implant edges at x = 0 and y = 0
     ring_top = 465
 
     # pins and trunks
@@ -408,12 +500,13 @@ def draw(layout):
         pins[net] = [Box(x - TRUNK // 2, 0, x + TRUNK // 2, PIN_HEIGHT)]
     for net, offset in INNER_X.items():
         trunks.add(net, centre + offset)
+    trunks.add("pb", centre + spec["pb_x"])
     for net, offset in SPLIT_X.items():
         for side in (-1, 1):
             trunks.add(f"{net}{side}", centre + side * offset, net)
-    for name, _, top_net, bottom_net, _, bottom_stub, top_stub in mim_places(centre):
-        trunks.add(name + ".bottom", bottom_stub, bottom_net)
-        trunks.add(name + ".top", top_stub, top_net)
+    for mim_name, _, top_net, bottom_net, _, bottom_stub, top_stub in mim_places(spec, centre):
+        trunks.add(mim_name + ".bottom", bottom_stub, bottom_net)
+        trunks.add(mim_name + ".top", top_stub, top_net)
     for net, offset in RAILS_X.items():
         pins[net] = []
         for side in (-1, 1):
@@ -424,28 +517,32 @@ def draw(layout):
 
     # small devices
     y_small_n = ring_top + 300 + 680
-    small = Channel(canvas, y_small_n + 1000 + 1150, 14, centre,
+    small = Channel(canvas, y_small_n + 1000 + 1150, spec["small_tracks"], centre, spec["small_order"],
                     whole=("kill", "killb", "p1", "p1b", "p2", "p2b", "vcm", "cmc", "nb", "ncb", "pcb"))
     well_bottom = small.bottom + 100
     y_small_p = small.top + 1150
-    small_devices(canvas, centre, y_small_n, small, y_small_p)
+    small_devices(canvas, spec, centre, y_small_n, small, y_small_p)
     small.above("pcb", "cmc")
+    loads = [mim + part for mim in ("xcd1", "xcd2") for part in (".bottom", ".top")] if spec["load"] else []
     trunks.serve(small, "kill", "killb", "vbn", "vbcn", "vbp", "vbcp", "vcm", "p1", "p1b", "p2", "p2b",
                  "cmc", "outp", "outn", "pb", "pcb", *split,
-                 "xcsp.bottom", "xcsp.top", "xcsn.bottom", "xcsn.top")
+                 "xcsp.bottom", "xcsp.top", "xcsn.bottom", "xcsn.top", *loads)
 
     # PMOS sources on a shared vdda strap
     lower_channel = Channel(canvas, y_small_p + 1000 + 680, 2, centre, ORDERS["lower"])
     y_low = lower_channel.top + 1150
-    units = [(name, 2 if name == "dummy" else SOURCE_FINGERS) for name in SOURCES_LOW]
-    low = row(canvas, centre, y_low, "pfet", SOURCE_WIDTH, 750, units, "bottom", strap=600)
-    y_high = y_low + SOURCE_WIDTH + 1960 + 700
-    units = [(name, 2 if name == "dummy" else SOURCE_FINGERS) for name in SOURCES_HIGH]
-    high = row(canvas, centre, y_high, "pfet", SOURCE_WIDTH, 750, units, "top", strap=600)
-    vdda_bus = Box(centre - WELL_HALF_WIDTH - 340, low[0]["source"].bottom,
-                   centre + WELL_HALF_WIDTH + 340, high[0]["source"].top)
+    source_fingers, source_width = spec["source_unit"]
+    sources = spec["sources"]
+    units = [(name, 2 if name == "dummy" else source_fingers) for name in ["dummy"] + sources + ["dummy"]]
+    low = row(canvas, centre, y_low, "pfet", source_width, 750, units, "bottom", strap=600)
+    y_high = y_low + source_width + 1960 + 700
+    units = [(name, 2 if name == "dummy" else source_fingers)
+             for name in ["dummy"] + [MIRROR[net] for net in sources] + ["dummy"]]
+    high = row(canvas, centre, y_high, "pfet", source_width, 750, units, "top", strap=600)
+    vdda_bus = Box(centre - well_half_width - 340, low[0]["source"].bottom,
+                   centre + well_half_width + 340, high[0]["source"].top)
     canvas.rect("met1", vdda_bus)
-    taps = Box(centre - WELL_HALF_WIDTH, low[0]["source"].top + 150, centre + WELL_HALF_WIDTH,
+    taps = Box(centre - well_half_width, low[0]["source"].top + 150, centre + well_half_width,
                low[0]["source"].top + 550)
     tap_stripe(canvas, taps, "ntap", taps)
     middle_channel = Channel(canvas, high[0]["drain"].top, 2, centre, ORDERS["middle"])
@@ -462,8 +559,8 @@ def draw(layout):
 
     # PMOS cascodes
     y_cascode = middle_channel.top + 680
-    cascodes = row(canvas, centre, y_cascode, "pfet", CASCODE_WIDTH, 500,
-                   [("p", CASCODE_FINGERS), ("n", CASCODE_FINGERS)], "top")
+    fingers, width = spec["pcascode"]
+    cascodes = row(canvas, centre, y_cascode, "pfet", width, 500, [("p", fingers), ("n", fingers)], "top")
     upper_channel = Channel(canvas, cascodes[0]["drain"].top, 5, centre, ORDERS["upper"])
     for device in cascodes:
         strap_risers(middle_channel, "f" + device["name"], device["source"], (1 / 6, 1 / 2, 5 / 6))
@@ -473,16 +570,17 @@ def draw(layout):
     upper_channel.riser("pcb", pad.xmid, pad.ymid)
 
     # the well and its ring
-    well = Box(centre - WELL_HALF_WIDTH, well_bottom + 340, centre + WELL_HALF_WIDTH, upper_channel.top - 440)
+    well = Box(centre - well_half_width, well_bottom + 340, centre + well_half_width, upper_channel.top - 440)
     canvas.rect("nwell", tap_ring(canvas, well, "ntap", metal_across=False).grown(400))
 
     # input pair and tail. Taps run along these rows and under the vdda and vss straps, because every
     # diff must lie within 15 um of a tap (LU.2, LU.3).
-    tap_stripe(canvas, Box(centre - HALF_WIDTH, upper_channel.top + 500, centre + HALF_WIDTH,
+    tap_stripe(canvas, Box(centre - half_width, upper_channel.top + 500, centre + half_width,
                            upper_channel.top + 900), "ptap")
     y_pair = upper_channel.top + 1700
-    units = [(name, 2 if name == "dummy" else 4) for name in PAIR]
-    pair = row(canvas, centre, y_pair, "nfet_lvt", PAIR_WIDTH, 1000, units, "bottom", strap=400)
+    fingers, width, length = spec["pair_unit"]
+    units = [(name, 2 if name == "dummy" else fingers) for name in spec["pair"]]
+    pair = row(canvas, centre, y_pair, "nfet_lvt", width, length, units, "bottom", strap=400)
     for device in pair[1:-1]:
         diff = device["diff"]
         pad = gate_pad(canvas, device["gate"], diff.left - GAP // 2 if diff.xmid < centre else diff.right + GAP // 2)
@@ -492,24 +590,25 @@ def draw(layout):
     for device, side in ((pair[0], -1), (pair[-1], 1)):
         tie_dummy(canvas, device, side)
         source = device["source"]
-        edge = centre + side * HALF_WIDTH
+        edge = centre + side * half_width
         canvas.rect("met1", Box(min(edge, source.left), source.bottom, max(edge, source.right), source.top))
     trunks.serve(upper_channel, "fp", "fn", "inp", "inn", "outp", "outn", "pcb")
 
     y_tail = pair[0]["source"].top + 850
-    tail = row(canvas, centre, y_tail, "nfet", TAIL_WIDTH, 1000, [("tail", TAIL_FINGERS)], "bottom", strap=600)[0]
+    fingers, width, length = spec["tail"]
+    tail = row(canvas, centre, y_tail, "nfet", width, length, [("tail", fingers)], "bottom", strap=600)[0]
     source = tail["source"]
-    canvas.rect("met1", Box(source.left, source.bottom, centre + HALF_WIDTH, source.top + 700))
-    tap_stripe(canvas, Box(centre - HALF_WIDTH, source.top + 150, centre + HALF_WIDTH, source.top + 550), "ptap",
-               Box(source.left, source.top + 150, centre + HALF_WIDTH, source.top + 550))
+    canvas.rect("met1", Box(source.left, source.bottom, centre + half_width, source.top + 700))
+    tap_stripe(canvas, Box(centre - half_width, source.top + 150, centre + half_width, source.top + 550), "ptap",
+               Box(source.left, source.top + 150, centre + half_width, source.top + 550))
     tail_channel = Channel(canvas, source.top + 700, 2, centre, ORDERS["tail"], split=("nb",))
     pad = gate_pad(canvas, tail["gate"], tail["diff"].left - GAP // 2)
     tail_channel.riser("nb", pad.xmid, pad.ymid)
 
     # NMOS cascodes
     y_cascode = tail_channel.top + 680
-    cascodes = row(canvas, centre, y_cascode, "nfet", NCASCODE_WIDTH, 750,
-                   [("p", NCASCODE_FINGERS), ("n", NCASCODE_FINGERS)], "top")
+    fingers, width = spec["ncascode"]
+    cascodes = row(canvas, centre, y_cascode, "nfet", width, 750, [("p", fingers), ("n", fingers)], "top")
     sink_channel = Channel(canvas, cascodes[0]["drain"].top, 7, centre, ORDERS["sink"], split=("cmc", "nb", "ncb"))
     for device in cascodes:
         strap_risers(tail_channel, "s" + device["name"], device["source"], (1 / 6, 1 / 2, 5 / 6))
@@ -523,10 +622,11 @@ def draw(layout):
 
     # NMOS sinks, 0.3 um higher than the channel alone needs, as outn's risers from below end on the top track
     y_sink = sink_channel.top + 1450
-    units = [(name, 2) for name in SINKS]
-    sinks = row(canvas, centre, y_sink, "nfet", SINK_WIDTH, 1000, units, "bottom", strap=600)
+    fingers, width = spec["sink_unit"]
+    units = [(name, fingers) for name in SINKS]
+    sinks = row(canvas, centre, y_sink, "nfet", width, 1000, units, "bottom", strap=600)
     source = sinks[0]["source"]
-    vss_bus = Box(centre - HALF_WIDTH, source.bottom, centre + HALF_WIDTH, source.top + 700)
+    vss_bus = Box(centre - half_width, source.bottom, centre + half_width, source.top + 700)
     canvas.rect("met1", vss_bus)
     taps = Box(vss_bus.left, source.top + 150, vss_bus.right, source.top + 550)
     tap_stripe(canvas, taps, "ptap", taps)
@@ -540,12 +640,12 @@ def draw(layout):
         sink_channel.riser(drain, diff.xmid, device["drain"].ymid)
 
     # capacitors on top
-    top = mim_row(canvas, trunks, centre, vss_bus.top + 1000)
+    top = mim_row(canvas, spec, trunks, centre, vss_bus.top + 1000)
     trunks.serve(sink_channel, "outp", "outn", *split, "sp", "sn",
-                 *[name + part for name in ("xcd1", "xccp", "xccn", "xcd2") for part in (".bottom", ".top")])
+                 *[mim + part for mim in ("xccp", "xccn") for part in (".bottom", ".top")])
 
     # substrate ring and power
-    ring = Box(centre - HALF_WIDTH, ring_top, centre + HALF_WIDTH, top + 300)
+    ring = Box(centre - half_width, ring_top, centre + half_width, top + 300)
     tap_ring(canvas, ring, "ptap")
     for side in (-1, 1):
         vss_x = centre + side * RAILS_X["vss"]

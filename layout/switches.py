@@ -1,24 +1,30 @@
-"""biquad1's transmission gates in one row: NMOS below, PMOS above in one well."""
+"""biquad1's transmission gates of side p in one row: NMOS below, PMOS above in one well. Side n is the same
+cell placed mirrored, with every net taken to its twin."""
 
 from devices import Box, Canvas, mos, tap_ring
 
-# name, a, b, on, onb, NMOS width in um (the PMOS is 3.6 times as wide), as in bqcore with biquad1's sizes
+# name, a, b, on, onb, NMOS width in um (the PMOS is 3.6 times as wide), as in bqcore with biquad1's sizes,
+# outer end of the row first. The two that cross to side n's nets (outn, v1n) sit at the inner end, next to
+# the centre line, so that their crossings stay short.
 SWITCHES = [
-    ("xs1p", "b1p", "inn", "p2", "p2b", 4), ("xs1n", "b1n", "inp", "p2", "p2b", 4),
-    ("xs2p", "b2p", "outn", "p2", "p2b", 4), ("xs2n", "b2n", "outp", "p2", "p2b", 4),
-    ("xr1p", "b1p", "vcm", "p1", "p1b", 4), ("xr1n", "b1n", "vcm", "p1", "p1b", 4),
-    ("xr2p", "b2p", "vcm", "p1", "p1b", 4), ("xr2n", "b2n", "vcm", "p1", "p1b", 4),
-    ("xt12cp", "t12p", "vcm", "p2a", "p2ab", 8), ("xt12cn", "t12n", "vcm", "p2a", "p2ab", 8),
-    ("xt12gp", "t12p", "g1p", "p1a", "p1ab", 8), ("xt12gn", "t12n", "g1n", "p1a", "p1ab", 8),
-    ("xq1p", "g1p", "v1p", "rst", "rstb", 2), ("xq1n", "g1n", "v1n", "rst", "rstb", 2),
-    ("xs3p", "b3p", "v1n", "p2", "p2b", 10), ("xs3n", "b3n", "v1p", "p2", "p2b", 10),
-    ("xs4p", "b4p", "outp", "p2", "p2b", 8), ("xs4n", "b4n", "outn", "p2", "p2b", 8),
-    ("xr3p", "b3p", "vcm", "p1", "p1b", 10), ("xr3n", "b3n", "vcm", "p1", "p1b", 10),
-    ("xr4p", "b4p", "vcm", "p1", "p1b", 8), ("xr4n", "b4n", "vcm", "p1", "p1b", 8),
-    ("xt34cp", "t34p", "vcm", "p1a", "p1ab", 20), ("xt34cn", "t34n", "vcm", "p1a", "p1ab", 20),
-    ("xt34gp", "t34p", "g2p", "p2a", "p2ab", 20), ("xt34gn", "t34n", "g2n", "p2a", "p2ab", 20),
-    ("xq2p", "g2p", "outp", "rst", "rstb", 2), ("xq2n", "g2n", "outn", "rst", "rstb", 2),
+    ("xt12cp", "t12p", "vcm", "p2a", "p2ab", 8), ("xt12gp", "t12p", "g1p", "p1a", "p1ab", 8),
+    ("xs1p", "b1p", "inn", "p2", "p2b", 4), ("xr1p", "b1p", "vcm", "p1", "p1b", 4),
+    ("xr2p", "b2p", "vcm", "p1", "p1b", 4), ("xq1p", "g1p", "v1p", "rst", "rstb", 2),
+    ("xt34cp", "t34p", "vcm", "p1a", "p1ab", 20), ("xt34gp", "t34p", "g2p", "p2a", "p2ab", 20),
+    ("xr3p", "b3p", "vcm", "p1", "p1b", 10), ("xr4p", "b4p", "vcm", "p1", "p1b", 8),
+    ("xs4p", "b4p", "outp", "p2", "p2b", 8), ("xq2p", "g2p", "outp", "rst", "rstb", 2),
+    ("xs3p", "b3p", "v1n", "p2", "p2b", 10), ("xs2p", "b2p", "outn", "p2", "p2b", 4),
 ]
+
+COMMON = {"vcm", "p1", "p1b", "p1a", "p1ab", "p2", "p2b", "p2a", "p2ab", "rst", "rstb", "vss", "vdda"}
+
+
+def twin(net):
+    """The net of side n that mirrors a net of side p, and the other way round."""
+    if net in COMMON:
+        return net
+    return net[:-1] + {"p": "n", "n": "p"}[net[-1]]
+
 
 # Every gate is cut in fingers of 2 um (NMOS) and 7.2 um (PMOS), so both devices of a gate have wn/2 fingers.
 NMOS_FINGER = 2000
@@ -38,7 +44,7 @@ def tap(canvas, x, strap):
     canvas.via("met1", "met2", Box(x - WIRE // 2, strap.ymid - STRAP // 2, x + WIRE // 2, strap.ymid + STRAP // 2))
 
 
-def draw(layout):
+def draw(layout, switches=None):
     canvas = Canvas(layout, "biquad1_switches")
     pins = {}
 
@@ -52,7 +58,7 @@ def draw(layout):
     p_y = 13000
     x0 = 4500
     columns = []
-    for name, a, b, on, onb, wn in SWITCHES:
+    for name, a, b, on, onb, wn in switches or SWITCHES:
         fingers = wn // 2
         n = mos(canvas, x0, n_y, "nfet_lvt", NMOS_FINGER, 150, fingers, gate_side="bottom", strap=STRAP,
                 pad="right")

@@ -1,4 +1,5 @@
-"""The layout's helper scripts: finger merging, wiring loads, and the capacitor array's map check."""
+"""The layout's helper scripts: finger merging, wiring loads, the capacitor array's map check, the OTAs'
+matched rows and the section's mirrored routing."""
 
 import sys
 from pathlib import Path
@@ -9,9 +10,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "layout"))
 
+import biquad1  # noqa: E402
 import capacitors  # noqa: E402
 import extracted_loads  # noqa: E402
 import merge_fingers  # noqa: E402
+import ota  # noqa: E402
+from devices import Box  # noqa: E402
 
 EXTRACTED = """\
 * cell, extracted by Magic
@@ -78,3 +82,53 @@ def test_a_unit_moved_to_another_bank_fails_the_map_check(monkeypatch):
     monkeypatch.setattr(capacitors, "PLACEMENT", placement)
     with pytest.raises(AssertionError):
         capacitors.check_placement()
+
+
+@pytest.mark.parametrize("name", sorted(ota.CELLS))
+def test_each_otas_matched_rows_are_their_own_mirror_images(name):
+    spec = ota.CELLS[name]
+    pair = spec["pair"]
+    assert [ota.MIRROR.get(unit, unit) for unit in reversed(pair)] == pair
+    low = spec["sources"]
+    high = [ota.MIRROR[net] for net in low]
+    for net in ("fp", "fn"):
+        places = [place for row in (low, high) for place, unit in enumerate(row) if unit == net]
+        assert sum(places) / len(places) == pytest.approx((len(low) - 1) / 2)
+
+
+def test_ota_fast_alone_has_the_switched_load():
+    assert ota.CELLS["ota"]["load"] is None
+    assert {name for name, *_ in ota.CELLS["ota_fast"]["mims"]} >= {"xcd1", "xcd2"}
+
+
+def stub(net, left, side):
+    return (net, Box(left, 0, left + 400, 1000), side)
+
+
+def mirrored_stub(net, left, side):
+    return (net, Box(-left - 400, 0, -left, 1000), side)
+
+
+def test_mirrored_nets_share_a_track_and_crossing_ones_twist():
+    stubs = [stub("b1p", -9000, "below"), mirrored_stub("b1n", -9000, "below"),
+             stub("b1p", -12000, "above"), mirrored_stub("b1n", -12000, "above"),
+             stub("v1p", -15000, "above"), mirrored_stub("v1n", -15000, "above"),
+             stub("v1n", -20000, "above"), mirrored_stub("v1p", -20000, "above"),
+             stub("p1", -25000, "above")]
+    route = biquad1.Route(stubs, -30000, 0)
+    units = {unit[1]: unit for unit in route.units}
+    assert units["b1p"] == ("pair", "b1p", "b1n")
+    assert units["v1n"][0] == "twist"
+    assert units["p1"] == ("whole", "p1")
+    pieces = route.tracks(route.layout())
+    lengths = {}
+    for net, box in pieces:
+        lengths[net] = lengths.get(net, 0) + box.width
+    assert lengths["v1p"] == lengths["v1n"] and lengths["b1p"] == lengths["b1n"]
+
+
+def test_a_stub_over_a_higher_groups_stub_is_refused():
+    stubs = [stub("t12p", -9000, "above"), mirrored_stub("t12n", -9000, "above"),
+             stub("b1p", -9000, "below"), mirrored_stub("b1n", -9000, "below")]
+    with pytest.raises(ValueError, match="stubs cross"):
+        biquad1.Route(stubs, -30000, 0)

@@ -1,5 +1,5 @@
-"""The layout's helper scripts: finger merging, wiring loads, the capacitor array's map check, the OTAs'
-matched rows and the section's mirrored routing."""
+"""The layout's helper scripts: finger merging, wiring loads, mirrored couplings, harmonics, the capacitor
+array's map check, the OTAs' matched rows and the section's mirrored routing."""
 
 import sys
 from pathlib import Path
@@ -13,7 +13,10 @@ sys.path.insert(0, str(ROOT / "layout"))
 import biquad1  # noqa: E402
 import capacitors  # noqa: E402
 import extracted_loads  # noqa: E402
+import harmonics  # noqa: E402
 import merge_fingers  # noqa: E402
+import mirror_pairs  # noqa: E402
+import numpy as np  # noqa: E402
 import ota  # noqa: E402
 from devices import Box  # noqa: E402
 
@@ -132,3 +135,24 @@ def test_a_stub_over_a_higher_groups_stub_is_refused():
              stub("b1p", -9000, "below"), mirrored_stub("b1n", -9000, "below")]
     with pytest.raises(ValueError, match="stubs cross"):
         biquad1.Route(stubs, -30000, 0)
+
+
+def test_mirrored_couplings_pair_up_and_differ_past_both_bounds():
+    lines = ["C0 fp outn 1.0e-15", "C1 fn outp 0.4e-15", "C2 fp fn 3e-15", "C3 sp vss 2.0e-15",
+             "C4 sn vss 1.8e-15", "X0 a b c d model w=1 l=1"]
+    rows = mirror_pairs.mirrored_pairs(mirror_pairs.couplings(lines))
+    assert len(rows) == 2
+    apart = [row for row in rows if mirror_pairs.differs(row[2], row[3])]
+    assert [sorted(row[0]) for row in apart] == [["fn", "outp"]]
+
+
+def test_harmonics_read_a_known_second_harmonic():
+    period = 100e-9
+    time = np.arange(0, 20e-6, 2e-9)
+    clk = np.where((time % period) < period / 2, 1.8, 0.0)
+    tone = 2 * np.pi * 125e3 * (time - 3e-6)
+    output = 0.5 * np.sin(tone) + 0.5e-4 * np.sin(2 * tone)
+    data = {"time": time, "clk": clk, "voutp": 0.9 + output / 2, "voutn": 0.9 - output / 2}
+    levels = harmonics.harmonics(data)
+    assert levels[2] == pytest.approx(-80, abs=0.2)
+    assert levels[3] < -150

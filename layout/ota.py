@@ -111,9 +111,9 @@ KINDS = {"well pull": (None, "pfet_hvt"), "kill pull": ("nfet", None), "tgate": 
 ORDERS = {
     "lower": [["pb", "fp"], ["fn"]],
     "middle": [["pb", "fn"], ["fp"]],
-    "upper": [["fp"], ["inn"], ["outp", "pcb", "outn"], ["inp"], ["fn"]],
+    "upper": [["fp"], ["fn"], ["inn"], ["outp", "pcb", "outn"], ["inp"]],
     "tail": [["sp", "sn"], ["nb@L", "nb@R"]],
-    "sink": [["nb@L", "ncb@R"], ["outp"], ["sp"], ["sn"], ["outn"], ["ncb@L", "nb@R"], ["cmc@L", "cmc@R"]],
+    "sink": [["nb@L", "ncb@R"], ["sp"], ["sn"], ["outp", "outn"], ["ncb@L", "nb@R"], ["cmc@L", "cmc@R"]],
 }
 
 

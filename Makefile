@@ -53,7 +53,7 @@ flow:
 
 rtl: build/rtl/sequencer.spice build/rtl/sequencer_ready.ic
 
-# biquad1 as drawn (and its OTA alone), and its picture in the docs
+# biquad1 as drawn (and each OTA alone), and its picture in the docs
 layout: build/layout/biquad1.gds build/layout/biquad1.spice build/layout/stability_wiring.spice
 
 build/layout/biquad1.gds: $(wildcard layout/*.py)

@@ -342,4 +342,28 @@ extracted netlist and the runs that used it. Figures here come from the extracte
      - None yet: the row is met by 6.5 dB. Shorter output routes (the channel's integrator-output tracks
        run the full width of the macro) would recover part of it.
      - ``thd`` at ss_cold on the extracted biquad1; the schematic run in ``doc/layout.rst``.
+   * - L8
+     - The switch row was translated, not mirrored, and the OTAs were placed unmirrored, so t12p sat
+       beside p1b where t12n sat beside p1ab (about 1.0 to 1.4 mV of systematic offset), the channel's
+       tracks differed between the sides (t12 24.7 against 131.3 um, b1 40.8 against 172.3 um), and b1n
+       coupled 12.5 fF to vbp against 0.15 fF for b1p.
+     - moderate
+     - The section is mirror-symmetric about one centre line: both OTAs on it, side n's switch row the
+       mirror image of side p's, each net on one track with its twin, and v1 and out changing tracks at
+       the centre line.
+     - ``Route`` in ``layout/biquad1.py`` and its tests; ``lvs`` and ``section_dc_gain``.
+   * - L9
+     - The layout notes counted 5 of 144 mirrored coupling pairs of the OTA more than 0.5 fF and 15%
+       apart, where the extraction showed 7 and 6, the worst fn to pcb at 6.85 against 8.66 fF.
+     - minor
+     - ``scripts/mirror_pairs.py`` counts them on each OTA extracted alone: 4 of 112 in ``ota`` and 5
+       of 151 in ``ota_fast``, after the channel orders were changed to even out the outputs' pairs.
+     - ``tests/test_layout_scripts.py``; the counts in ``doc/layout.rst``.
+   * - L10
+     - Every MIM unit reads about 4% high in Magic's extraction, which adds about 8.7 fF of metal4 to
+       metal3 inside a 10 x 10 um unit that the kit's model already holds in its fringe term.
+     - minor
+     - None needed: the ratios of equal units are unchanged and no row moves. Noted in
+       ``doc/layout.rst``.
+     - ``section_dc_gain`` and ``dc_gain`` on the extraction.
 

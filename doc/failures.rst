@@ -141,3 +141,31 @@ degree) and, in a run of one of the refused loops on the first drawn OTA, starte
 degrees. The OTA's wiring is now mirrored about its centre line with cmc's couplings to the two halves
 balanced (``doc/layout.rst``), and ``make stability-extracted`` gives all eight loops at every corner,
 the worst at 72.2 degrees.
+
+Tap contacts at the corners of the shorter switch row
+-----------------------------------------------------
+
+When the switch row was cut to the 14 gates of one side, Magic found 16 licon.7 errors on each of its two
+tap rings, all at the rings' corners. The contacts of a ring's top and bottom sides were centred on the
+whole side, so at some lengths the end contacts landed 85 nm from the ring's end, under the 0.12 um of
+tap that the rule wants one way. The contacts of those sides now start 0.2 um in from the corners.
+
+pb shorted to the fold nodes in the fast OTA
+--------------------------------------------
+
+The first drawing of ota_fast failed LVS with pb, fp and fn as one net. The source rows' channels have a
+fixed track order in which pb shares a track with fp, since pb runs only from its gate pad to its trunk.
+ota_fast's longer rows put the first fp riser inside that stretch. Its pb trunk now runs outside the gate
+pads, and the order is kept.
+
+Uneven output couplings in the OTAs' channels
+---------------------------------------------
+
+The first extraction of the symmetric section read -104.1 dBc of HD2 at tt, against -118.2 dBc on the
+schematic, and a copy of the extraction with every coupling averaged with its mirror image read -110.2
+dBc. In the channel under the input pair, fp's track lay under the outputs' track and fn's above it, so
+only fp was crossed by the output risers (fp to outn 1.79 fF against fn to outp 0.59 fF in ota_fast), and
+the sink channel did the same to sp and sn. Both fold nodes and both sink nodes now lie under the outputs'
+track, with inn just below it and inp just above, and HD2 reads -105.1 dBc, which is about what the
+bench resolves on the extraction (``doc/layout.rst``).
+

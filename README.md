@@ -148,7 +148,7 @@ module among them) draws the layout and runs the measurement scripts and the tes
 | `make test` | what CI runs (`.ci/run` calls it): builds from source, runs the measurement tests, runs `signoff run` on `signoff/pohlowpass.toml`, `signoff/crossings.toml` and `signoff/biquad1.toml`, and prints the open items |
 | `make crossings` | each block's shortest bench once at the crossings of `signoff/crossings.toml`, outside CI (results in `doc/corners.rst`) |
 | `make mismatch` | the dc bench at tt over 100 mismatch samples, outside CI |
-| `make layout` | draws biquad1 (`build/layout/biquad1.gds`, and the OTA alone), extracts it and merges its fingers into the netlist that the testbenches simulate |
+| `make layout` | draws biquad1 (`build/layout/biquad1.gds`, and each OTA alone), extracts it and merges its fingers into the netlist that the testbenches simulate |
 | `make doc/biquad1_layout.png` | redraws the layout's picture |
 | `make stability-extracted` | the stability loops on the drawn OTA as well, at the three corners, outside CI (`doc/corners.rst`) |
 | `make logic` | the sequencer's logic testbench and reset test in Icarus |
@@ -230,8 +230,8 @@ about 30 uV (`doc/corners.rst`).
 |---|---|
 | `design/` | one SPICE subcircuit a block: ota, bias, vcmgen, switches, bqcore with biquad1 and biquad2, capbanks (generated), clockgen, pdgate, pohlowpass (top) |
 | `rtl/sequencer.sv` | wake-up sequencer |
-| `layout/` | biquad1's layout script, with its OTA, switch row, capacitor array and device shapes |
-| `scripts/` | z-domain design, sequencer synthesis and its SPICE writer, sequencer ready state, layout picture, finger merging and the stability loads from the extraction |
+| `layout/` | biquad1's layout script, with its two OTAs, switch row, capacitor array and device shapes |
+| `scripts/` | z-domain design, sequencer synthesis and its SPICE writer, sequencer ready state, layout picture, finger merging, the stability loads from the extraction, the OTAs' mirrored couplings and the THD run's harmonics |
 | `benches/` | ngspice testbenches, and the measurement scripts under `benches/post/` |
 | `signoff/` | sign-off configuration, the copy of the locked limits, and the open items |
 | `tests/` | tests of the measurement code, with their input files under `tests/cases/` |

@@ -1,4 +1,5 @@
-"""The layout's helper scripts: finger merging, wiring loads, and the capacitor array's map check."""
+"""The layout's helper scripts: finger merging, wiring loads, mirrored couplings, harmonics, the capacitor
+array's map check, the OTAs' matched rows and the section's mirrored routing."""
 
 import sys
 from pathlib import Path
@@ -9,9 +10,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "layout"))
 
+import biquad1  # noqa: E402
 import capacitors  # noqa: E402
 import extracted_loads  # noqa: E402
+import harmonics  # noqa: E402
 import merge_fingers  # noqa: E402
+import mirror_pairs  # noqa: E402
+import numpy as np  # noqa: E402
+import ota  # noqa: E402
+from devices import Box  # noqa: E402
 
 EXTRACTED = """\
 * cell, extracted by Magic
@@ -117,3 +124,74 @@ def test_a_unit_moved_to_another_bank_fails_the_map_check(monkeypatch):
     monkeypatch.setattr(capacitors, "PLACEMENT", placement)
     with pytest.raises(AssertionError):
         capacitors.check_placement()
+
+
+@pytest.mark.parametrize("name", sorted(ota.CELLS))
+def test_each_otas_matched_rows_are_their_own_mirror_images(name):
+    spec = ota.CELLS[name]
+    pair = spec["pair"]
+    assert [ota.MIRROR.get(unit, unit) for unit in reversed(pair)] == pair
+    low = spec["sources"]
+    high = [ota.MIRROR[net] for net in low]
+    for net in ("fp", "fn"):
+        places = [place for row in (low, high) for place, unit in enumerate(row) if unit == net]
+        assert sum(places) / len(places) == pytest.approx((len(low) - 1) / 2)
+
+
+def test_ota_fast_alone_has_the_switched_load():
+    assert ota.CELLS["ota"]["load"] is None
+    assert {name for name, *_ in ota.CELLS["ota_fast"]["mims"]} >= {"xcd1", "xcd2"}
+
+
+def stub(net, left, side):
+    return (net, Box(left, 0, left + 400, 1000), side)
+
+
+def mirrored_stub(net, left, side):
+    return (net, Box(-left - 400, 0, -left, 1000), side)
+
+
+def test_mirrored_nets_share_a_track_and_crossing_ones_twist():
+    stubs = [stub("b1p", -9000, "below"), mirrored_stub("b1n", -9000, "below"),
+             stub("b1p", -12000, "above"), mirrored_stub("b1n", -12000, "above"),
+             stub("v1p", -15000, "above"), mirrored_stub("v1n", -15000, "above"),
+             stub("v1n", -20000, "above"), mirrored_stub("v1p", -20000, "above"),
+             stub("p1", -25000, "above")]
+    route = biquad1.Route(stubs, -30000, 0)
+    units = {unit[1]: unit for unit in route.units}
+    assert units["b1p"] == ("pair", "b1p", "b1n")
+    assert units["v1n"][0] == "twist"
+    assert units["p1"] == ("whole", "p1")
+    pieces = route.tracks(route.layout())
+    lengths = {}
+    for net, box in pieces:
+        lengths[net] = lengths.get(net, 0) + box.width
+    assert lengths["v1p"] == lengths["v1n"] and lengths["b1p"] == lengths["b1n"]
+
+
+def test_a_stub_over_a_higher_groups_stub_is_refused():
+    stubs = [stub("t12p", -9000, "above"), mirrored_stub("t12n", -9000, "above"),
+             stub("b1p", -9000, "below"), mirrored_stub("b1n", -9000, "below")]
+    with pytest.raises(ValueError, match="stubs cross"):
+        biquad1.Route(stubs, -30000, 0)
+
+
+def test_mirrored_couplings_pair_up_and_differ_past_both_bounds():
+    lines = ["C0 fp outn 1.0e-15", "C1 fn outp 0.4e-15", "C2 fp fn 3e-15", "C3 sp vss 2.0e-15",
+             "C4 sn vss 1.8e-15", "X0 a b c d model w=1 l=1"]
+    rows = mirror_pairs.mirrored_pairs(mirror_pairs.couplings(lines))
+    assert len(rows) == 2
+    apart = [row for row in rows if mirror_pairs.differs(row[2], row[3])]
+    assert [sorted(row[0]) for row in apart] == [["fn", "outp"]]
+
+
+def test_harmonics_read_a_known_second_harmonic():
+    period = 100e-9
+    time = np.arange(0, 20e-6, 2e-9)
+    clk = np.where((time % period) < period / 2, 1.8, 0.0)
+    tone = 2 * np.pi * 125e3 * (time - 3e-6)
+    output = 0.5 * np.sin(tone) + 0.5e-4 * np.sin(2 * tone)
+    data = {"time": time, "clk": clk, "voutp": 0.9 + output / 2, "voutn": 0.9 - output / 2}
+    levels = harmonics.harmonics(data)
+    assert levels[2] == pytest.approx(-80, abs=0.2)
+    assert levels[3] < -150

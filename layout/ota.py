@@ -39,10 +39,10 @@ CELLS = {
         "pair_unit": (2, 12500, 1000),  # 8 x 25/1 a side
         "tail": (20, 4500, 1000),       # 2 x 45/1
         "sources": ["fp", "fn", "fp", "fn"],
-        "source_unit": (11, 9375),      # 4 x 103.125/0.75 a side
-        "pcascode": (20, 6350),         # 2 x 63.5/0.5 a side
-        "ncascode": (20, 8100),         # 162/0.75 a side
-        "sink_unit": (2, 6750),         # 27/1, two units a device
+        "source_unit": (12, 9375),      # 4 x 112.5/0.75 a side
+        "pcascode": (20, 6900),         # 2 x 69/0.5 a side
+        "ncascode": (20, 9450),         # 189/0.75 a side
+        "sink_unit": (2, 7875),         # 31.5/1, two units a device
         "mims": [("xccp", 10000, "cmc", "outp"), ("xcsp", 7000, "bp", "tp"),
                  ("xcsn", 7000, "bn", "tn"), ("xccn", 10000, "cmc", "outn")],
         "load": None,
@@ -57,10 +57,10 @@ CELLS = {
         "pair_unit": (4, 6250, 500),    # 4 x 25/0.5 a side
         "tail": (20, 8100, 1000),       # 2 x 81/1
         "sources": ["fp", "fn", "fp", "fn", "fp", "fn"],
-        "source_unit": (10, 11875),     # 6 x 118.75/0.75 a side
-        "pcascode": (32, 6875),         # 4 x 55/0.5 a side
-        "ncascode": (30, 9000),         # 2 x 135/0.75 a side
-        "sink_unit": (2, 11250),        # 45/1, two units a device
+        "source_unit": (10, 13125),     # 6 x 131.25/0.75 a side
+        "pcascode": (32, 7500),         # 4 x 60/0.5 a side
+        "ncascode": (30, 10800),        # 2 x 162/0.75 a side
+        "sink_unit": (2, 13500),        # 54/1, two units a device
         "mims": [("xcd1", 9850, "dp", "dn"), ("xccp", 10000, "cmc", "outp"), ("xcsp", 7000, "bp", "tp"),
                  ("xcsn", 7000, "bn", "tn"), ("xccn", 10000, "cmc", "outn"), ("xcd2", 9850, "dn", "dp")],
         # xdn1/xdp1 (4/0.15 and 14.4/0.35) as 4 fingers of 1 um and 16 of 0.9 um

@@ -73,8 +73,11 @@ build/layout/stability_wiring.spice: build/layout/biquad1.spice scripts/extracte
 stability-extracted: layout
 	signoff extract signoff/pohlowpass.toml ota -D ota_layout=build/layout/ota.gds
 	$(PYTHON) scripts/merge_fingers.py build/extracted/ota.spice build/layout/ota.spice
+	signoff extract signoff/pohlowpass.toml ota_fast -D ota_fast_layout=build/layout/ota_fast.gds
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ota_fast.spice build/layout/ota_fast.spice
 	signoff sim signoff/pohlowpass.toml stability --samples 0 -D ota_layout=build/layout/ota.gds \
-	  -D ota_extracted=build/layout/ota.spice -j $(JOBS) --out build/stability_extracted
+	  -D ota_extracted=build/layout/ota.spice -D ota_fast_layout=build/layout/ota_fast.gds \
+	  -D ota_fast_extracted=build/layout/ota_fast.spice -j $(JOBS) --out build/stability_extracted
 	cat build/stability_extracted/spec/table.md
 
 doc/biquad1_layout.png: build/layout/biquad1.gds scripts/layout_png.py

@@ -45,9 +45,17 @@ locked corner covers. They are corners of ``signoff/crossings.toml``:
      - -40 C
      - high
      - the bias start-up once stayed on here (design review C4)
+   * - ss_cold_duty
+     - ss
+     - 1.71 V, vddd 1.89 V
+     - -40 C
+     - high
+     - THD's worst case: the clock at 55% duty and vddd at the top of its range (design review A2)
 
-CI runs the THD and OTA swing rows at the two hot low-supply corners, and the bias start-up row
-(``bias_startup_fast_cold``, 2 us or less) at ff_cold_rc_high alone. ``make crossings`` runs each
+CI runs the THD and OTA swing rows at the two hot low-supply corners, the bias start-up row
+(``bias_startup_fast_cold``, 2 us or less) at ff_cold_rc_high alone, and the THD row ``thd_duty`` (-60
+dBc or better) at ss_cold_duty alone. The fixture's clock takes its duty from the parameter ``duty``
+(0.5 unless a corner sets it) and the clock-edge breakpoints follow it. ``make crossings`` runs each
 block's shortest bench once at every corner of that file.
 
 Changes to the benches' numerics
@@ -100,8 +108,7 @@ had died away and the drift left was the solver's own wobble. In the 5 us runs t
 KLU in the block benches
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every deck that runs no ``.noise`` was given ``.options klu`` where it lacked it (the thd decks take it
-from ``benches/thd_tone.spice``). Each was run at tt before and after on the same tree, one simulation
+Every deck that runs no ``.noise`` was given ``.options klu`` where it lacked it (the thd decks had it already). Each was run at tt before and after on the same tree, one simulation
 a deck, with up to two others beside it on the 8 cores (``signoff sim signoff/pohlowpass.toml BENCH
 --corner tt --schematic --samples 0 -j 1``). Run times are the command's wall time. A figure without a
 tolerance above was taken to agree within 1%, as the currents are.
@@ -200,22 +207,24 @@ Tried and not kept, each in a 3 us thd run at tt against the 1 ns run unless sta
 - the thd record two periods from 1 us (a 17 us run): -79.3 dBc against -84.5, since the preload's start
   error has not died away by then; from 2 us it read -84.0 dBc, a saving of 5% that was not taken.
 
-Crossings' tone runs with the sequencer held
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Tone runs with the sequencer held
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The crossings judge THD but no power, and the sequencer does not act in the thd run (it starts and
-stays ready), so ``signoff/crossings.toml`` runs ``benches/thd_held.sp``: the same tone body with the
-kit tie cell in place of the flops. In the 3 us thd run at tt the held sequencer took 46 s against
-81 s for the same timepoints, and the differential output stayed within 25 uV of the synthesised
-sequencer's.
+The sequencer does not act in the thd run (it starts and stays ready), so the thd bench holds it with
+the kit tie cell in place of the flops, as the dc and response benches do (``benches/sequencer_held.spice``).
+At first only the crossings' copy of the deck did, since the crossings judge no power. In the 3 us thd
+run at tt the held sequencer took 46 s against 81 s for the same timepoints, and the differential output
+stayed within 25 uV of the synthesised sequencer's.
 
 In full 19 us runs at tt with the 2 ns step and the cells with junction areas (a copy of
-``signoff/pohlowpass.toml`` whose thd bench was ``benches/thd_held.sp``, not committed), the held deck
-read -83.07 dBc and 3.0384 mW in 260 s, the synthesised sequencer -83.49 dBc and 3.0415 mW in 483 s: the
+``signoff/pohlowpass.toml`` whose thd bench held the sequencer, not committed), the held deck read
+-83.07 dBc and 3.0384 mW in 260 s, the synthesised sequencer -83.49 dBc and 3.0415 mW in 483 s: the
 flops draw about 3 uW, and THD this far down moves by a dB between solver settings, against the 3 dB
 tolerance. At the crossings the held deck gave -76.44 dBc at ff_hot_low in 233 s (-76.5 dBc with the
 synthesised sequencer in the CI run of 413cf5d) and -85.47 dBc at ss_hot in 246 s, where that CI run
-had taken 1134 s (``signoff sim signoff/crossings.toml thd --corner ss_hot,ff_hot_low``).
+had taken 1134 s (``signoff sim signoff/crossings.toml thd --corner ss_hot,ff_hot_low``). The power row,
+which the thd bench gives, therefore leaves out the flops' 3 uW at tt, 0.1% of the power. The sequencer's
+own activity is judged by the sequencer and wakeup benches, which keep its cells.
 
 Settling of the dc bench under mismatch
 ---------------------------------------
@@ -414,6 +423,49 @@ Both rows are met with margin: the offset's three sigma is 54% of its limit and 
 20-sample run in CI gave 7.66 mV for the offset's three sigma, lower than these 100 samples give. All
 100 samples drift by more than 0.01% over their last ten cycles, which stays listed.
 
+DC gain and offset under mismatch at ss_cold and ff_hot
+-------------------------------------------------------
+
+CI runs the mismatch samples at tt only. The dc bench ran 24 fixed-seed samples at each of ss_cold and
+ff_hot on the extracted biquad1, with both OTAs at their final sizes (``signoff sim
+signoff/pohlowpass.toml dc --corner ss_cold,ff_hot --samples 24 -j 3``, tree of commit 0fa78ec, up to
+five other simulations beside it on the 8 cores, about 50 minutes). Every sample gave its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - DC gain, nominal
+     - -0.0136 dB
+     - -0.0128 dB
+     - within +-0.15 dB
+   * - DC gain, mean - 3 sigma and mean + 3 sigma
+     - -0.0222 and -0.0049 dB (sigma 0.0029)
+     - -0.0236 and -0.0029 dB (sigma 0.0035)
+     - within +-0.15 dB
+   * - output offset, mean - 3 sigma and mean + 3 sigma
+     - -9.92 and 8.70 mV (sigma 3.10)
+     - -9.49 and 8.69 mV (sigma 3.03)
+     - within +-20 mV
+   * - least and greatest offset sample
+     - -7.78 and 6.47 mV
+     - -7.68 and 5.98 mV
+     -
+   * - drift over the last ten cycles, least and greatest sample
+     - 0.013 and 0.067%
+     - 0.017 and 0.225%
+     - 0.01% (``dc_settling``)
+
+Both rows are met at both corners, the offset at half its limit, and the offset's spread is about the
+same at the two. Its sigma is larger than the 2.1 mV that the first OTAs' input offset gives alone (0.73
+mV sigma over 20 samples of the OTA alone with its bias, a run of the OTA bench with mismatch outside the
+project, times 2 sqrt 2 from biquad1's first OTA to the output, design review A4), so about 2.2 mV of
+sigma comes from elsewhere; it was not traced. The largest drift, 0.225% at ff_hot, is in the sample with
+the largest offset (-7.68 mV), as the ring that the offset starts would give (above).
+
 Stability loops with biquad1 drawn
 ----------------------------------
 
@@ -519,6 +571,43 @@ at most: 74.2 against 74.8 degrees for that loop at tt, 79.2 against 78.3 at ss_
 74.3 at ff_hot, lumped first. biquad2's loops are unchanged, and the common-mode overshoot stays 0% for
 both OTAs.
 
+At the final sizes of both OTAs: the loops on the schematic OTAs (``signoff sim signoff/pohlowpass.toml
+stability --corner tt,ss_cold,ff_hot --schematic --samples 0 -j 1``, tree of commit 0fa78ec), and on both
+OTAs as drawn, from their extractions with the fingers merged (``make stability-extracted JOBS=3``, tree
+of commit 014ebe5, which extended the target to the fast OTA, with the same circuit). Both take
+biquad1's extracted wiring as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop, phase margin (deg), schematic OTAs / drawn OTAs
+     - tt
+     - ss_cold
+     - ff_hot
+   * - biquad1 OTA1 (ota), transfer and hold
+     - 81.0, 82.8 / 82.5, 84.0
+     - 86.4, 87.8 / 88.7, 89.6
+     - 80.2, 82.2 / 81.2, 82.9
+   * - biquad1 OTA2 (ota_fast), transfer and hold
+     - 87.2, 74.6 / 87.8, 78.8
+     - 94.5, 79.0 / 95.5, 82.0
+     - 86.4, 74.1 / 86.8, 77.1
+   * - biquad2 OTA1 (ota), transfer and hold
+     - 82.0, 84.6 / 83.5, 85.6
+     - 89.7, 91.2 / 91.9, 92.8
+     - 80.6, 83.7 / 81.6, 84.3
+   * - biquad2 OTA2 (ota_fast), transfer and hold
+     - 86.9, 74.8 / 87.6, 78.0
+     - 94.3, 78.5 / 95.3, 81.7
+     - 86.1, 74.2 / 86.5, 76.6
+   * - common-mode overshoot, ota and ota_fast
+     - 0%, 0% / 0%, 0%
+     - 0%, 0% / 0%, 0%
+     - 0%, 0% / 0%, 0%
+
+The worst loop is biquad1's second OTA in its hold phase at ff_hot, 74.1 degrees on the schematic and
+77.1 degrees as drawn (biquad2's at 76.6 degrees is the worst as drawn), against the row's 60.
+
 OTA bench on both OTAs
 ----------------------
 
@@ -578,6 +667,158 @@ stay on while the OTA slews. At the four crossings (``signoff sim signoff/crossi
 ff_hot_low,ss_hot,ss_cold_rc_low,ff_hot_rc_high --schematic --samples 0 -j 3``) the swing per side was
 0.400, 0.375, 0.500 and 0.500 V for both types, and the steering figures 6.08 and 2.30, 5.70 and 1.87,
 2.02 and 0.12, and 2.97 and 0.69 uA.
+
+Both OTAs at their final sizes, from the tree of commit 0fa78ec (the same command, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ota and ota_fast
+     - tt
+     - ss_cold
+     - ff_hot
+   * - DC gain (dB)
+     - 66.2, 65.7
+     - 64.8, 64.4
+     - 66.6, 65.8
+   * - unity-gain frequency (MHz), phase margin with 3 pF (deg)
+     - 70.4, 73.2 and 88.3, 77.4
+     - 60.2, 73.4 and 77.5, 79.7
+     - 81.4, 73.8 and 102.8, 77.6
+   * - worst tail Vds (V)
+     - 0.312, 0.265
+     - 0.229, 0.183
+     - 0.401, 0.349
+   * - swing per side (V)
+     - 0.525, 0.525
+     - 0.525, 0.525
+     - 0.475, 0.475
+   * - supply current (uA)
+     - 354, 618
+     - 258, 452
+     - 512, 896
+   * - smallest cascode current, fully steered (uA)
+     - 9.12, 6.25
+     - 5.66, 3.64
+     - 15.55, 11.23
+
+``ota`` now has 12 source units against a tail of 10 and ``ota_fast`` 21 against 18, so each cascode
+keeps a few microamperes with the pair fully steered. At the five crossings of the OTA bench (``signoff
+sim signoff/crossings.toml ota --corner ff_hot_low,ss_hot,ss_cold_rc_low,ff_hot_rc_high,ff_cold_rc_high
+--schematic --samples 0 -j 1``, same tree) the swing per side was 0.400, 0.375, 0.500, 0.500 and 0.625
+V for both types, and the steering figures 16.18 and 11.84, 16.16 and 11.65, 9.22 and 6.18, 9.81 and
+6.93, and 5.37 and 3.48 uA, the least at ff_cold_rc_high.
+
+THD at ss_cold: the second OTA, the duty and vddd
+-------------------------------------------------
+
+On the design before the two OTAs, the extracted biquad1 at ss, -40 C, vdda 1.71 V read -66.5 dBc at
+50% duty with vddd at 1.71 V (CI's row), and -58.1 dBc at 55% duty with vddd at 1.89 V, against the
+-60 dBc limit; the third harmonic dominated every point (design review A1, A2).
+
+The same six points on the design with the two OTAs, extracted biquad1 (``signoff sim
+signoff/pohlowpass.toml thd --corner ss_cold --at duty=0.45,0.5,0.55 --at vddd=1.71,1.89 --samples 0 -j
+3``, tree of commit 0fa78ec, three simulations at once with up to five others on the 8 cores). The
+harmonics are from ``scripts/harmonics.py`` on each run's record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vddd
+     - 45% duty
+     - 50% duty
+     - 55% duty
+   * - 1.71 V
+     - -74.0 dBc (HD3 -74.4)
+     - -73.6 dBc (HD3 -74.2, HD2 -97.2)
+     - -73.2 dBc
+   * - 1.89 V
+     - -77.5 dBc (HD3 -77.6)
+     - -73.9 dBc
+     - -68.7 dBc
+
+The worst point is the crossing ss_cold_duty, a row in CI. Against the aims that the design set itself,
+-75 dBc at 50% duty and -70 dBc at 45 and 55% with vddd at either end, 50% misses by 1.1 to 1.4 dB and
+55% with vddd at 1.89 V by 1.3 dB; the other three points meet theirs. At vddd 1.71 V the duty now moves
+THD by less than a dB, so the second OTA's settling in p2 no longer sets it there. At 1.89 V the duty
+still moves it by 8.8 dB.
+
+The levers
+~~~~~~~~~~
+
+Each lever was first measured alone, at the worst point (ss, -40 C, vdda 1.71 V, vddd 1.89 V, 55% duty),
+on the schematic with biquad1's extracted wiring lumped to ground on its nets, in scratch trees that
+were not committed (``signoff sim ... thd --corner worst --schematic``, one simulation each). These
+estimates read 3 to 4 dB better than the extraction at the same point (-72.0 against -68.7 dBc for the
+final design), so they rank the levers but do not replace the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - THD at the worst point
+   * - one OTA in all four places, as landed before
+     - -59.6 dBc (-64.1 at vddd 1.71 V, -70.4 at 50% and 1.71 V)
+   * - second OTA without its differential load capacitors
+     - -61.2 dBc
+   * - second OTA with its CMFB sensing in p1 only
+     - -61.6 dBc
+   * - second OTA with its pair at 0.5 um
+     - -61.7 dBc
+   * - second OTA with its current proportions mended alone
+     - -59.4 dBc
+   * - all four, with more current in the second OTA
+     - -66.5 dBc
+   * - the same, and the first OTA without its load capacitors and sensing in p1
+     - -67.7 dBc (-76.0 at 50% and 1.71 V)
+   * - final sizes (``ota`` and ``ota_fast`` as landed)
+     - -72.0 dBc (-76.1 at vddd 1.71 V)
+   * - final sizes, the OTAs' power-down pass gates on the bias lines ten times wider
+     - -72.0 dBc
+   * - final sizes, 1 pF of MIM from each of the OTAs' four local bias nodes to its rail
+     - -72.7 dBc
+
+Switching the second OTA's load capacitors in during p1 alone gave the same THD as leaving them out,
+and keeps its hold-phase margin at about 74 degrees where leaving them out leaves about 60, so
+``ota_fast`` switches them. The first OTA's large pair cost nothing in these runs. Neither the wider
+pass gates nor the decoupling was kept: the decoupling's 0.7 dB would cost eight 22 x 22 um MIM plates a
+section.
+
+Why vddd matters
+~~~~~~~~~~~~~~~~
+
+The clock generator runs on vddd, so a higher vddd speeds its edges: at 1.89 V the p2 window is about
+1.5 ns longer than at 1.71 V, which would help, not hurt. The switches' on-resistance is lower at 1.89
+V. What moves is the balance of the transmission gates: their NMOS gates swing to vddd and their PMOS
+gates to 0 V, so only the NMOS gain drive with vddd. With the NMOS of one group of switches at half
+width, the other sizes as landed (the estimate above, same point):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switches with their NMOS at half width
+     - vddd 1.89 V
+     - vddd 1.71 V
+   * - none (final sizes)
+     - -72.0 dBc
+     - -76.1 dBc
+   * - the signal-side (bottom-plate) switches
+     - -75.6 dBc
+     - -69.8 dBc
+   * - the top-plate switches
+     - -71.4 dBc
+     -
+   * - every signal switch
+     - -75.5 dBc
+     -
+
+So the loss at 1.89 V comes from the signal-side switches' NMOS growing stronger than their PMOS: at
+fixed widths the best balance is at one vddd, and halving the NMOS moves it from 1.71 to 1.89 V. That is
+consistent with the charge that each device's channel moves at its edges, which depends on the signal
+with opposite slopes in the NMOS and the PMOS and cancels best at one gate drive, but it was not
+isolated further. A switch drive whose NMOS gate swing follows vdda, not vddd, would take vddd out; it
+is not built. The duty works through the window: 55% leaves clk low, and so p2, for 45 ns in place of
+50, and 45% lengthens it.
 
 Shortest benches at the crossings
 ---------------------------------

@@ -339,31 +339,142 @@ extracted netlist and the runs that used it. Figures here come from the extracte
        138 and 54 fF estimated) slows their settling at ss_cold, and the THD there falls from -74.7 to
        -66.5 dBc, the third harmonic from -75.1 to -67.2 dBc.
      - moderate
-     - None yet: the row is met by 6.5 dB. Shorter output routes (the channel's integrator-output tracks
-       run the full width of the macro) would recover part of it.
+     - None then: the row was met by 6.5 dB. The fast second OTAs of case A1 below later brought the
+       same corner to -73.6 dBc.
      - ``thd`` at ss_cold on the extracted biquad1; the schematic run in ``doc/layout.rst``.
-   * - L8
-     - The switch row was translated, not mirrored, and the OTAs were placed unmirrored, so t12p sat
-       beside p1b where t12n sat beside p1ab (about 1.0 to 1.4 mV of systematic offset), the channel's
-       tracks differed between the sides (t12 24.7 against 131.3 um, b1 40.8 against 172.3 um), and b1n
-       coupled 12.5 fF to vbp against 0.15 fF for b1p.
+
+THD margin
+----------
+
+THD missed its limit at an operating point that the port table allows: on the extracted biquad1 at ss,
+-40 C, vdda 1.71 V, with vddd at 1.89 V and the clock at 55% duty, the 1.2 Vpp 125 kHz tone read -58.1
+dBc, its third harmonic dominant (runs outside CI on the design before this review). The landed netlists,
+benches and layout were read again with that case beside them. Cases A concern the amplifiers and the
+clock, G the geometry of biquad1 and V the corners that no bench reached. Unless a row names another
+run, THD figures at ss_cold are from the extracted biquad1 (``signoff sim signoff/pohlowpass.toml thd
+--corner ss_cold --at duty=0.45,0.5,0.55 --at vddd=1.71,1.89 --samples 0``, tree of commit 0fa78ec), and
+the measurements behind each choice are in ``doc/corners.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - THD at ss_cold is set by the second OTA of each section settling in p2. In biquad1 its feedback
+       factor is about 0.31 with about 4.3 pF a side, a time constant of about 8 ns of which about 7 ns
+       is slewing, leaving about 3.9 time constants in the 38 ns window. A 55% duty shortens the window.
+     - serious
+     - Each section has a precision first OTA (``ota``) and a fast second OTA (``ota_fast``, its own file,
+       since it differs in its switched load as well as in sizes): 281 uA of tail at tt against 156 uA, a
+       4 x 25/0.5 pair for less input capacitance, its differential load capacitors switched in during
+       p1 only, where they are needed for phase margin, and its CMFB sensing in p1 only. Each lever was
+       measured alone first. At 55% duty and vddd 1.89 V the extracted section now reads -68.7 dBc, and
+       -73.1 to -77.5 dBc at the other five points of the table. The aims of -75 dBc at 50% duty and -70
+       dBc at 45 and 55% are missed at 50% (-73.6 and -73.9 dBc) and at 55% with vddd 1.89 V.
+     - ``thd`` at ss_cold and ``thd_duty`` at the crossing ss_cold_duty; the six-point table and the
+       levers in ``doc/corners.rst``.
+   * - A2
+     - No bench ran the 45 and 55% duty that the port table allows, nor vddd apart from vdda, and both
+       moved THD by several dB.
+     - serious
+     - The fixture's clock takes its duty as a parameter, and the crossing ss_cold_duty (ss, -40 C, vdda
+       1.71 V, vddd 1.89 V, 55% duty) has its own row, ``thd_duty``. The duty sets the p2 window: 55%
+       leaves clk low for 45 ns in place of 50. vddd is not a timing effect (at 1.89 V the p2 window is
+       about 1.5 ns longer). It follows the NMOS of the signal-side switches, whose gate drive rises with
+       vddd while that of their PMOS does not. In estimates on the schematic with biquad1's wiring lumped,
+       those NMOS at half width gained 3.6 dB at the worst case and lost 6.3 dB at the same point with
+       vddd at 1.71 V, while the top-plate switches' NMOS at half width gained nothing (-71.4 against
+       -72.0 dBc). No fix yet: a switch drive whose NMOS swing follows vdda would take vddd out.
+     - ``thd_duty``; the runs in ``doc/corners.rst``.
+   * - A3
+     - The OTA's PMOS sources were 13 units against a tail of 14, so under full steering a cascode cut
+       off, slew was asymmetric and the output common mode jumped.
+     - serious
+     - Both OTAs' sources carry clearly more than the tail: in ``ota`` 12 source units against a tail of
+       10, in ``ota_fast`` 21 against 18. Under full steering the smallest cascode current is 5.7 uA in
+       ``ota`` and 3.6 uA in ``ota_fast`` at ss_cold, and 3.5 uA at worst over the crossings (ff, -40 C,
+       1.89 V, res high).
+     - ``ota_steer`` and ``fast_steer`` (1 uA or more) at every corner and crossing; the common-mode
+       step on both OTAs in the stability bench.
+   * - A4
+     - Only the first OTA of each section reaches the output with its offset, so the OTA's comment on
+       offset was wrong and area spent in the second OTAs bought nothing.
      - moderate
-     - The section is mirror-symmetric about one centre line: both OTAs on it, side n's switch row the
-       mirror image of side p's, each net on one track with its twin, and v1 and out changing tracks at
-       the centre line.
-     - ``Route`` in ``layout/biquad1.py`` and its tests; ``lvs`` and ``section_dc_gain``.
-   * - L9
+     - ``ota`` takes a 8 x 25/1 pair a side (0.73 mV input-referred sigma over 20 samples, against 1.09 mV
+       before), ``ota_fast`` a small one. 1 mV at biquad1's first OTA gives 2.13 mV at the output and at
+       its second 0.01 mV. The output offset's mean and 3 sigma reach -9.9 mV at ss_cold and -9.5 mV at
+       ff_hot (24 samples each, V2), over the 8 mV aim: its sigma of 3.0 to 3.1 mV is larger than the
+       2.1 mV that 2 sqrt 2 times the first OTAs' input offset gives, and the rest was not traced.
+     - ``dc_offset`` under mismatch in CI (20 samples at tt) and the 24-sample runs at ss_cold and ff_hot
+       (V2).
+   * - G1
+     - Magic's extraction adds about 8.7 fF of metal4 to metal3 inside every 10 x 10 um MIM unit, which
+       the kit's model already holds in its fringe term, so every unit reads about 4% high.
+     - minor
+     - None needed: equal units keep their ratios and no row moves. ``doc/layout.rst`` says so.
+     - ``section_dc_gain`` and ``dc_gain`` on the extraction.
+   * - G2
+     - The switch row was translated, not mirrored, so t12p sat beside p1b where t12n sat beside p1ab,
+       and similar pairs: about 1.0 to 1.4 mV of systematic offset that cancelled only by accident.
+     - moderate
+     - Side n's switch row is the mirror image of side p's about the section's centre line.
+     - ``lvs``, ``section_dc_gain`` and the offset rows.
+   * - G3
+     - The OTAs were placed unmirrored above the array, so the channels' tracks differed between the
+       sides (t12 24.7 against 131.3 um, b1 40.8 against 172.3 um) and b1n coupled 12.5 fF to vbp
+       against 0.15 fF for b1p. HD2 went from -110.7 dBc on the schematic to -82.4 extracted.
+     - serious
+     - Both OTAs sit on the centre line, each net runs on one track beside its twin, and v1 and out
+       change tracks at the centre line. HD2 at tt reads -105.3 dBc extracted against -117.0
+       dBc on the schematic, 11.7 dB apart against the 10 dB aim, but both lie at their records' floor
+       (``doc/layout.rst``). The OTAs' own channels were reordered so that each output's risers
+       cross both nets of a pair (``doc/failures.rst``).
+     - ``Route`` in ``layout/biquad1.py`` and its tests; ``scripts/harmonics.py`` on the thd run.
+   * - G4
+     - A compact floorplan alone would save only 22 to 31 fF an output, about 1% of its load.
+     - minor
+     - Not taken as the THD fix; the fast OTAs are (A1). The symmetric section of G3 is about as compact
+       as before.
+     - The THD rows.
+   * - G5
+     - ``scripts/extracted_loads.py`` counted each p to n coupling once to ground, so the stability
+       loops' differential loads were low by 33 to 66 fF.
+     - moderate
+     - Each coupling between the sides is a parameter of its own, placed between its two nets by the
+       generated subcircuit ``bq1_wiring``. The unity-gain frequencies of biquad1's loops fell by 1.3 to
+       7.2% and their margins moved by 1.7 degrees at most.
+     - ``ota_stability`` and ``cmfb_stability``; ``tests/test_layout_scripts.py``.
+   * - G6
      - The layout notes counted 5 of 144 mirrored coupling pairs of the OTA more than 0.5 fF and 15%
        apart, where the extraction showed 7 and 6, the worst fn to pcb at 6.85 against 8.66 fF.
      - minor
-     - ``scripts/mirror_pairs.py`` counts them on each OTA extracted alone: 4 of 112 in ``ota`` and 5
-       of 151 in ``ota_fast``, after the channel orders were changed to even out the outputs' pairs.
+     - ``scripts/mirror_pairs.py`` counts them on each OTA extracted alone: 4 of 112 in ``ota`` and 5 of
+       151 in ``ota_fast``, after the channels were reordered.
      - ``tests/test_layout_scripts.py``; the counts in ``doc/layout.rst``.
-   * - L10
-     - Every MIM unit reads about 4% high in Magic's extraction, which adds about 8.7 fF of metal4 to
-       metal3 inside a 10 x 10 um unit that the kit's model already holds in its fringe term.
+   * - V1
+     - The start-up repair's corner (ff, -40 C, 1.89 V, res high) was in no configuration.
+     - moderate
+     - It is the crossing ff_cold_rc_high, with the row ``bias_startup_fast_cold`` (2 us or less): 1.598
+       us on the schematic.
+     - ``bias_startup_fast_cold`` in CI.
+   * - V2
+     - Offset and DC gain under mismatch ran at tt only.
+     - moderate
+     - 24 samples each at ss_cold and ff_hot on the extracted biquad1, outside CI: the
+       offset's mean and 3 sigma from -9.9 to +8.7 mV at ss_cold and -9.5 to +8.7 mV at ff_hot, the DC
+       gain's from -0.022 to -0.005 dB and -0.024 to -0.003 dB, each within its limit (20 mV, 0.15 dB).
+     - The runs recorded in ``doc/corners.rst``.
+   * - V3
+     - The ``dc_settling`` pending reason blamed the solver, where the drift of the last cycles is the
+       Q 1.31 section's ring (about 0.85 us at about 460 kHz) left by the preload's 2% shortfall, and two
+       CI samples read 0.055%, above the figure stated.
      - minor
-     - None needed: the ratios of equal units are unchanged and no row moves. Noted in
-       ``doc/layout.rst``.
-     - ``section_dc_gain`` and ``dc_gain`` on the extraction.
-
+     - The reason gives that cause and the best figure. A preload that keeps the shortfall out of the
+       ring reached 0.0058% at tt, but under mismatch the offset starts the same ring, and no preload
+       holds it.
+     - ``dc_settling`` in ``signoff/pending``; ``doc/corners.rst``.

@@ -169,3 +169,17 @@ the sink channel did the same to sp and sn. Both fold nodes and both sink nodes 
 track, with inn just below it and inp just above, and HD2 reads -105.1 dBc, which is about what the
 bench resolves on the extraction (``doc/layout.rst``).
 
+
+THD over its limit at 55% duty with vddd at 1.89 V
+--------------------------------------------------
+
+At ss, -40 C, vdda 1.71 V, the extracted section read -66.5 dBc of THD at 50% duty, and -58.1 dBc at 55%
+duty with vddd at 1.89 V, a point that the port table allows and no bench ran; the third harmonic
+dominated. The second OTA of each section set it. In p2 it drives about 4.3 pF a side at a feedback
+factor of about 0.31, a time constant of about 8 ns that is mostly slewing, in a 38 ns window that a 55%
+duty shortens. Its sources carried 13 units against a tail of 14, so under full steering a cascode cut
+off and the slew was asymmetric. Each section now has a precision first OTA and a fast second OTA with
+its differential load switched in during p1 only and its CMFB sensing in p1, and both OTAs' sources
+carry clearly more than their tails. The same point reads -68.7 dBc and the crossing ss_cold_duty keeps
+it as a row. What is left of the vddd effect comes from the balance of the signal-side switches' NMOS
+and PMOS, which vddd moves (``doc/corners.rst``).

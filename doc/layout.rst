@@ -103,10 +103,10 @@ device                 ``ota``           drawn as                  ``ota_fast`` 
 =====================  ================  ========================  =================  =========================
 input pair, a side     8 x 25/1          8 units of 2 x 12.5 um    4 x 25/0.5         4 units of 4 x 6.25 um
 tail                   2 x 45/1          20 x 4.5 um               2 x 81/1           20 x 8.1 um
-PMOS sources, a side   4 x 103.125/0.75  4 units of 11 x 9.375 um  6 x 118.75/0.75    6 units of 10 x 11.875 um
-PMOS cascodes, a side  2 x 63.5/0.5      20 x 6.35 um              4 x 55/0.5         32 x 6.875 um
-NMOS cascodes, a side  162/0.75          20 x 8.1 um               2 x 135/0.75       30 x 9 um
-sinks, each            27/1              2 units of 2 x 6.75 um    45/1               2 units of 2 x 11.25 um
+PMOS sources, a side   4 x 112.5/0.75    4 units of 12 x 9.375 um  6 x 131.25/0.75    6 units of 10 x 13.125 um
+PMOS cascodes, a side  2 x 69/0.5        20 x 6.9 um               4 x 60/0.5         32 x 7.5 um
+NMOS cascodes, a side  189/0.75          20 x 9.45 um              2 x 162/0.75       30 x 10.8 um
+sinks, each            31.5/1            2 units of 2 x 7.875 um   54/1               2 units of 2 x 13.5 um
 load switches          none                                        4/0.15, 14.4/0.35  4 x 1 um, 16 x 0.9 um
 =====================  ================  ========================  =================  =========================
 
@@ -245,25 +245,28 @@ ff_hot     -0.0039 dB     -0.0004 dB
 
 The whole filter's THD bench, with biquad1 extracted and with its schematic, gave these harmonics of the
 differential output sampled at the falling clk crossings from 3 to 19 us (``scripts/harmonics.py`` on
-each run's ``thd.dat``). The runs were ``signoff sim signoff/pohlowpass.toml thd --corner CORNER --samples
-0 -j 1 --out DIR``, with ``--schematic`` for the schematic.
+each run's ``thd.dat``), with both OTAs at their final sizes. The runs were ``signoff sim
+signoff/pohlowpass.toml thd --corner CORNER --samples 0 -j 1``, with ``--schematic`` for the schematic,
+from the tree of commit 0fa78ec; the extracted run at ss_cold is the 50% duty, vddd 1.71 V point of the
+six-point run in ``doc/corners.rst``.
 
 =========  ===========  ===========  ===========  ===========
 corner     netlist      THD (dBc)    HD2 (dBc)    HD3 (dBc)
 =========  ===========  ===========  ===========  ===========
-tt         extracted    -90.0        -105.1       -90.6
-tt         schematic    -82.0        -118.2       -82.1
-ss_cold    extracted    -73.7        -99.5        -74.2
-ss_cold    schematic    -75.2        -109.1       -75.6
+tt         extracted    -90.3        -105.3       -91.0
+tt         schematic    -82.4        -117.0       -82.4
+ss_cold    extracted    -73.6        -97.2        -74.2
+ss_cold    schematic    -75.1        -105.7       -75.4
 =========  ===========  ===========  ===========  ===========
 
-The row's limit is -60 dBc, so the extraction meets it by 13.7 dB at ss_cold, where the first drawing
-with the earlier OTA had -66.5 dBc in CI. At tt the extracted HD2 sits 13.1 dB above the schematic's,
-where we aimed for 10 dB (the first drawing had -82.4 against -110.7 dBc at ss_cold). The record holds
-two tone periods, so the odd bins of its spectrum hold no harmonic. Bins 3 to 11 read -105 to -112 dBc
-at tt and -98 to -104 dBc at ss_cold on the extraction, against -111 to -117 and -103 to -112 dBc on the
-schematic. This record therefore resolves the extracted HD2 little better than about -105 dBc at tt and
--100 dBc at ss_cold.
+The row's limit is -60 dBc, so the extraction meets it by 13.6 dB at ss_cold, where the first drawing
+with the earlier OTA had -66.5 dBc in CI. At tt the extracted HD2 sits 11.7 dB above the schematic's,
+where we aimed for 10 dB (the first drawing had -82.4 against -110.7 dBc at ss_cold), but neither figure
+stands clear of its record's floor. The record holds two tone periods, so the odd bins of its spectrum
+hold no harmonic. Bins 3 to 11 read -103.8 to -114.4 dBc at tt on the extraction and -110.9 to -116.3 dBc
+on the schematic, and -97.3 to -104.3 and -103.6 to -109.3 dBc at ss_cold. This record therefore
+resolves the extracted HD2 little better than about -105 dBc at tt and -100 dBc at ss_cold, and it can't
+show whether the gap is under 10 dB.
 
 We located what is left with runs of the same tt command outside the project, on copies of the
 extraction from before the OTAs' channel orders were changed, which read -104.1 dBc of HD2 as drawn.
@@ -272,9 +275,10 @@ offset from about 85 uV to about 1 uV. Averaging only the couplings inside the O
 left HD2 at -105.5 dBc, so the rest lies in couplings that touch an OTA's port or lie outside the OTAs.
 The largest uneven ones among them were fp to outn against fn to outp and outn to sp against outp to sn,
 which the orders above reduce. With the final orders HD2 reads -105.1 dBc at tt, against -102.5 dBc for an order with
-both inputs above the outputs. These differences are within the resolution above. HD3 is lower on the
-extraction than on the schematic at tt, and the extracted filter draws 3.60 against 3.46 mW, most
-likely because each transistor is modelled at its drawn finger width (see the README).
+both inputs above the outputs (both with the OTAs' sizes before their final ones). These differences
+are within the resolution above. HD3 is lower on the extraction than on the schematic at tt, and the
+extracted filter draws 3.91 against 3.77 mW at tt, most likely because each transistor is modelled at
+its drawn finger width (see the README).
 
 The stability testbench takes biquad1's wiring loads from the same extraction
 (``scripts/extracted_loads.py``, committed as ``benches/stability_wiring.spice``, which signoff compares

@@ -112,9 +112,10 @@ their input (`scripts/zdesign.py --preload`), check that each run started there 
 repeat or give no figure otherwise. The dc bench starts 2% short of the settled state, so a filter
 that holds its preload reads -0.18 dB and its post refuses it. In the dc and response benches the
 sequencer does not act, and a kit tie cell holds it in its ready state
-(`benches/sequencer_held.spice`). The thd bench, which also gives the power, keeps every block; the
-crossings' copy of it (`benches/thd_held.sp`), which judges no power, holds the sequencer too. The
-wakeup bench judges its 1% band against a second run of the same circuit that starts settled.
+(`benches/sequencer_held.spice`). The thd bench holds it too; the power that it gives therefore leaves
+out the flops, about 3 uW at tt (`doc/corners.rst`). The clock's duty is the fixture's parameter `duty`,
+0.5 unless a corner sets it. The wakeup bench judges its 1% band against a second run of the same circuit
+that starts settled.
 
 The kit's flops and the clock generator's gates can settle in the wrong state when one 1 ns solver
 step spans a clock edge, so the decks in which logic acts or a skipped phase would show
@@ -132,7 +133,9 @@ than 0.1% over its last ten cycles.
 
 Crossings that the ranges allow and no locked corner covers are corners of
 `signoff/crossings.toml`: THD and OTA swing at 125 C and 1.71 V with res and cap low, for fast and for
-slow transistors, and the bias start-up at ff, -40 C, 1.89 V with res and cap high, run in CI.
+slow transistors, the bias start-up at ff, -40 C, 1.89 V with res and cap high, and THD at ss, -40 C,
+vdda 1.71 V with vddd at 1.89 V and the clock at 55% duty, run in CI. The OTA bench's full-steering
+figures of both OTAs run at every crossing.
 `make crossings` runs each block's shortest bench at every crossing once (`doc/corners.rst`).
 
 ## Use
@@ -169,11 +172,13 @@ module among them) draws the layout and runs the measurement scripts and the tes
 | hold[4:0] | in | static, 20 to 31 | integrator reset time in clock cycles after power-down release |
 | ready | out | vddd levels | rises when the hold count ends |
 | vdda | supply | 1.71 to 1.89 V | analog supply |
-| vddd | supply | equal to vdda within 20 mV | clock, gating and logic supply |
+| vddd | supply | 1.71 to 1.89 V | clock, gating and logic supply |
 | vss | ground | | the one ground and substrate tie |
 
-vdda and vddd must come from the same 1.71 to 1.89 V supply. They are separate pins so that the clock
-currents return on their own wires, and they may differ by at most 20 mV.
+vdda and vddd are separate pins so that the clock currents return on their own wires. Each may lie
+anywhere in 1.71 to 1.89 V. The switches' NMOS gates swing to vddd, so THD depends on vddd as well as
+on the clock's duty; the worst case, vddd at 1.89 V with vdda at 1.71 V and 55% duty at ss, -40 C, is a
+row of its own (`doc/corners.rst`). vddd below vdda was not simulated.
 
 ## Operation
 
@@ -220,6 +225,15 @@ ff_hot, with spikes at the phase edges that settle within the phase. The filter'
 this error, which moves only the common mode, but a stage that uses vcm as its own reference sees it.
 No whole-filter run prints vcm yet.
 
+The design set itself aims beyond the specification's limits when it split the OTAs, and misses four
+of them, each listed in `signoff/pending` with its figure. THD at ss_cold on the extracted biquad1 is
+-73.6 and -73.9 dBc at 50% duty (aim -75) and -68.7 dBc at 55% duty with vddd at 1.89 V (aim -70), the
+row's -60 dBc met at all six points of duty and vddd (`doc/corners.rst`); what is left follows the
+balance of the signal-side switches' NMOS and PMOS, which vddd moves, and a switch drive on vdda would
+remove it. The power at tt is 3.91 mW (aim 3.5), since the fast second OTAs draw 618 uA each. The offset's
+mean and 3 sigma reaches 9.9 mV at ss_cold (aim 8), with part of its spread not traced. HD2 at tt is
+11.7 dB higher extracted than on the schematic (aim 10 dB), both at the floor of the two-period record.
+
 The dc bench's last ten cycles move by up to 0.050% in the mismatch samples of CI's 5 us runs, against
 the 0.01% that the design review asked for. Most of it is the ring of the Q 1.31 section, started by the
 preload's 2% shortfall and by the offset, which the preload does not hold (`doc/corners.rst`).
@@ -228,7 +242,7 @@ preload's 2% shortfall and by the offset, which the preload does not hold (`doc/
 
 | path | contents |
 |---|---|
-| `design/` | one SPICE subcircuit a block: ota, bias, vcmgen, switches, bqcore with biquad1 and biquad2, capbanks (generated), clockgen, pdgate, pohlowpass (top) |
+| `design/` | one SPICE subcircuit a block: ota (the precision first OTA), ota_fast (the fast second OTA), bias, vcmgen, switches, bqcore with biquad1 and biquad2, capbanks (generated), clockgen, pdgate, pohlowpass (top) |
 | `rtl/sequencer.sv` | wake-up sequencer |
 | `layout/` | biquad1's layout script, with its two OTAs, switch row, capacitor array and device shapes |
 | `scripts/` | z-domain design, sequencer synthesis and its SPICE writer, sequencer ready state, layout picture, finger merging, the stability loads from the extraction, the OTAs' mirrored couplings and the THD run's harmonics |

@@ -9,13 +9,14 @@ vinputp inputp 0 {0.9 + vdm/2}
 vinputn inputn 0 {0.9 - vdm/2}
 vpd pd 0 0
 
-* Each run starts at 98% of its settled state (scripts/zdesign.py --preload 0 1 gives the factors). A working
-* filter closes the 2% within the run, while a filter that holds its preload reads -0.18 dB and shows the post
-* no movement.
-.param preload=0.98
-.ic v(xdut.xbq1.v1p)={vdd/2 - 0.38889*preload*vdm} v(xdut.xbq1.v1n)={vdd/2 + 0.38889*preload*vdm}
+* The outputs of both sections start at 98% of their settled state (scripts/zdesign.py --preload 0 1 gives the
+* factors). A working filter closes the 2% within the run, while a filter that holds its preload reads -0.18 dB
+* and shows the post no movement. The first integrators start at 98.800% and 100.591%, where the start error
+* sets off none of the Q 1.31 section's slow ring, only biquad1's faster modes (doc/corners.rst).
+.param preload=0.98 preload1=0.98800 preload2=1.00591
+.ic v(xdut.xbq1.v1p)={vdd/2 - 0.38889*preload1*vdm} v(xdut.xbq1.v1n)={vdd/2 + 0.38889*preload1*vdm}
 + v(xdut.midp)={vdd/2 - 0.5*preload*vdm} v(xdut.midn)={vdd/2 + 0.5*preload*vdm}
-+ v(xdut.xbq2.v1p)={vdd/2 + 0.29167*preload*vdm} v(xdut.xbq2.v1n)={vdd/2 - 0.29167*preload*vdm}
++ v(xdut.xbq2.v1p)={vdd/2 + 0.29167*preload2*vdm} v(xdut.xbq2.v1n)={vdd/2 - 0.29167*preload2*vdm}
 + v(voutp)={vdd/2 + 0.5*preload*vdm} v(voutn)={vdd/2 - 0.5*preload*vdm}
 + v(xdut.xbq1.g1p)={vdd/2} v(xdut.xbq1.g1n)={vdd/2} v(xdut.xbq1.g2p)={vdd/2} v(xdut.xbq1.g2n)={vdd/2}
 + v(xdut.xbq2.g1p)={vdd/2} v(xdut.xbq2.g1n)={vdd/2} v(xdut.xbq2.g2p)={vdd/2} v(xdut.xbq2.g2n)={vdd/2}
@@ -26,7 +27,7 @@ vpreload preload 0 {preload*vdm}
 
 .options klu
 .save v(preload) v(xdut.rst) v(xdut.vbn) v(clk) v(inputp) v(inputn) v(voutp) v(voutn)
-.tran 0.5n 5u 0 2n
+.tran 0.5n 4u 0 2n
 
 * A failed operating point falls back to a transient one, which ignores .ic and loses the preload. Such a
 * run is repeated from a slightly different CMFB start with a 1 Tohm shunt on every node (at most a few pA),

@@ -207,6 +207,69 @@ Tried and not kept, each in a 3 us thd run at tt against the 1 ns run unless sta
 - the thd record two periods from 1 us (a 17 us run): -79.3 dBc against -84.5, since the preload's start
   error has not died away by then; from 2 us it read -84.0 dBc, a saving of 5% that was not taken.
 
+Shorter dc and wakeup runs, and the stability bench in two decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the two OTAs CI took 139.5 core-minutes (CI run of 3c62f94), and the room that the self-test needs
+was not left. Three records were longer than their figures need:
+
+- The stability bench ran its common-mode transient with the eight loops still in the circuit, eight
+  OTAs that the transient does not use: at tt the .ac runs took 25 s and the transient 171 s. The bench is
+  now a command (``benches/stability.sh``) that runs two decks one after the other with signoff's header
+  and netlist, the loops' .ac runs (``benches/stability.sp``) and the transient with only the two OTAs
+  that it steps (``benches/stability_cm.sp``), sharing supplies, bias and vcm
+  (``benches/stability_common.spice``). The three corners took 117 s of CPU against about 590 s.
+- The dc bench runs 4 us a polarity in place of 5, from the preload that sets off no ring of the Q 1.31
+  section (above).
+- The wakeup bench's first run ends at 8 us in place of 10. The output enters its 1% band at 6.15 us at
+  every corner (the wake-up of 5.583 us after the release at 0.5675 us), and no later sample leaves it up
+  to 10 us in the CI run of 3c62f94; a wake-up later than about 7.5 us would now give no figure, and so
+  fail, rather than pass.
+
+Each was run at the three corners on the extracted biquad1 (``signoff sim signoff/pohlowpass.toml BENCH
+--corner tt,ss_cold,ff_hot``, the stability bench with ``--schematic``, which it is in CI too), against the
+CI run of 3c62f94:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt, before and after
+     - ss_cold, before and after
+     - ff_hot, before and after
+   * - stability, worst margin
+     - 74.569 and 74.569 deg
+     - 78.482 and 78.482 deg
+     - 74.069 and 74.069 deg
+   * - stability, CM overshoot
+     - 0 and 0%
+     - 0 and 0.35%
+     - 0 and 0%
+   * - dc, gain
+     - -0.01355 and -0.01402 dB
+     - -0.01364 and -0.01475 dB
+     - -0.01276 and -0.01300 dB
+   * - dc, offset
+     - 0.085 and 0.081 mV
+     - -0.008 and -0.016 mV
+     - 0.141 and 0.167 mV
+   * - dc, drift
+     - 0.028 and 0.0079%
+     - 0.026 and 0.012%
+     - 0.032 and 0.015%
+   * - wakeup
+     - 5.583 and 5.583 us
+     - 5.583 and 5.583 us
+     - 5.583 and 5.583 us
+
+Every loop margin is the same to the printed digit. The common-mode step now has two OTAs on the bias
+lines in place of ten, and at ss_cold the ota's output common mode overshoots by 0.35%, against the
+row's 20%. At tt the dc figures are within the tolerances above; at ss_cold the gain moved by 0.0011 dB,
+about what the old run's own ring left (0.026% of drift at its end), and at ff_hot the offset by 0.026 mV.
+Under mismatch the offset's ring drifts more at 4 us: three samples at tt read 0.117, 0.057 and 0.060%
+against 0.064, 0.042 and 0.053% in the 5 us runs, with their offsets within 0.07 mV and gains within
+0.0008 dB of those runs (``signoff sim signoff/pohlowpass.toml dc --corner tt --samples 3``).
+
 Tone runs with the sequencer held
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -374,10 +437,13 @@ as landed and with the preload above (not landed):
 
 The ring's amplitudes come from a fit of the error at the clock falls from 1.5 to 5 us to the section's
 pole pair. The part that is the same in both polarities grows with the mismatch, and it keeps two of the
-three samples over 0.01% with the preload above. The deck was therefore left as it is, and
-``dc_settling`` stays in ``signoff/pending`` with this cause. A longer run would take the ring out (it
-falls by about 30 in 3 us), but it would raise CI's core time, and the solver's floor of up to 0.012% would
-still remain at the default tolerance.
+three samples over 0.01% with the preload above. ``dc_settling`` stays in ``signoff/pending`` with this
+cause. A longer run would take the ring out (it falls by about 30 in 3 us), but it would raise CI's core
+time, and the solver's floor of up to 0.012% would still remain at the default tolerance.
+
+The preload above was later landed, with 4 us runs in place of 5 (below), to bring CI's core time down:
+with the preload's ring gone, the gain and offset settle sooner, and the drift of the nominal runs fell,
+while under mismatch the offset's ring, a microsecond younger at the end of the run, drifts more.
 
 DC gain and offset over 100 mismatch samples
 --------------------------------------------

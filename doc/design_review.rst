@@ -474,7 +474,7 @@ the measurements behind each choice are in ``doc/corners.rst``.
        Q 1.31 section's ring (about 0.85 us at about 460 kHz) left by the preload's 2% shortfall, and two
        CI samples read 0.055%, above the figure stated.
      - minor
-     - The reason gives that cause and the best figure. A preload that keeps the shortfall out of the
-       ring reached 0.0058% at tt, but under mismatch the offset starts the same ring, and no preload
-       holds it.
+     - The reason gives that cause and the best figure. The dc bench now starts its first integrators
+       where the shortfall sets off no ring (0.0079% at tt in 4 us runs), but under mismatch the offset
+       starts the same ring, and no preload holds it.
      - ``dc_settling`` in ``signoff/pending``; ``doc/corners.rst``.

@@ -109,8 +109,9 @@ Every filter bench drives the inputs through 1 kohm per side at a 0.9 V common m
 1 ns edges through 50 ohm, loads each output with 1 pF of kit MIM and ties hold to 20
 (`benches/fixture.spice`). The dc, response and thd benches start from the ideal z-domain state of
 their input (`scripts/zdesign.py --preload`), check that each run started there with rst low, and
-repeat or give no figure otherwise. The dc bench starts 2% short of the settled state, so a filter
-that holds its preload reads -0.18 dB and its post refuses it. In the dc and response benches the
+repeat or give no figure otherwise. The dc bench starts its outputs 2% short of the settled state, so a
+filter that holds its preload reads -0.18 dB and its post refuses it, and its first integrators where
+that shortfall sets off none of the Q 1.31 section's slow ring. In the dc and response benches the
 sequencer does not act, and a kit tie cell holds it in its ready state
 (`benches/sequencer_held.spice`). The thd bench holds it too; the power that it gives therefore leaves
 out the flops, about 3 uW at tt (`doc/corners.rst`). The clock's duty is the fixture's parameter `duty`,
@@ -122,7 +123,9 @@ step spans a clock edge, so the decks in which logic acts or a skipped phase wou
 (response, thd, wakeup, sequencer) place breakpoints over every clock edge
 (`benches/edges.spice`). Between the edges every whole-filter deck takes a 2 ns largest step, which
 moved no figure at tt beyond the tolerances in `doc/corners.rst`. The sequencer bench counts the gated-clock edges from release to ready at
-five release phases at every corner, and the count must be exactly 22.
+five release phases at every corner, and the count must be exactly 22. The stability bench runs two
+decks, the loops' .ac runs and the common-mode step, so that the transient carries only the two OTAs
+that it steps (`benches/stability.sh`).
 
 biquad1 is also signed off alone (`signoff/biquad1.toml`). Its section_dc bench feeds it through the
 same 1 kohm sources from the project's own bias, vcmgen, clock generator and power-down gate, loads it

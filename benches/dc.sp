@@ -32,8 +32,8 @@ vpreload preload 0 {preload*vdm}
 * A failed operating point falls back to a transient one, which ignores .ic and loses the preload. Such a
 * run is repeated from a slightly different CMFB start with a 1 Tohm shunt on every node (at most a few pA),
 * and writes no data if all three tries fail. The shunt is opened again (1e30 ohm) before the other polarity.
-* Each try first checks its start in a 1 ns run from the same operating point, so a missed start costs
-* no long run; the whole run is checked again.
+* Each whole run is checked after it ends, so a missed start costs a second whole run; none was seen in CI's
+* runs.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -51,16 +51,10 @@ foreach sign 1 -1
   repeat 3
     alterparam cmfb_start = $cmfb
     reset
-    tran 0.5n 1n 0 1n
+    run
     let reset_seen = vecmax(v(xdut.rst))
     let preload_error = abs(v(voutp)[0] - v(voutn)[0] - v(preload)[0])
     let missed = (reset_seen gt 0.5) or (preload_error gt 1e-3)
-    if missed = 0
-      run
-      let reset_seen = vecmax(v(xdut.rst))
-      let preload_error = abs(v(voutp)[0] - v(voutn)[0] - v(preload)[0])
-      let missed = (reset_seen gt 0.5) or (preload_error gt 1e-3)
-    end
     if missed = 0
       break
     end

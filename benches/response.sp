@@ -24,7 +24,7 @@ vpreload preload 0 0.02234
 
 .options klu
 .save v(preload) v(xdut.rst) v(xdut.vbn) v(clk) v(inputp) v(inputn) v(voutp) v(voutn)
-.tran 0.5n 9u 0 2n
+.tran 0.5n 7u 0 2n
 
 * A failed operating point falls back to a transient one, which ignores .ic, so the preload is lost and
 * the sequencer can start in reset. Such a run is repeated from a slightly different CMFB start, with

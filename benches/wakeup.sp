@@ -40,7 +40,7 @@ vpreload preload 0 {settled*vdm}
 set wr_singlescale
 set wr_vecnames
 
-tran 0.5n 8u 0 2n
+tran 0.5n 7.5u 0 2n
 let clk = v(clk)
 let pd = v(pd)
 let clkg = v(xdut.clkg)

@@ -221,10 +221,10 @@ was not left. Three records were longer than their figures need:
   (``benches/stability_common.spice``). The three corners took 117 s of CPU against about 590 s.
 - The dc bench runs 4 us a polarity in place of 5, from the preload that sets off no ring of the Q 1.31
   section (above).
-- The wakeup bench's first run ends at 8 us in place of 10. The output enters its 1% band at 6.15 us at
-  every corner (the wake-up of 5.583 us after the release at 0.5675 us), and no later sample leaves it up
-  to 10 us in the CI run of 3c62f94; a wake-up later than about 7.5 us would now give no figure, and so
-  fail, rather than pass.
+- The wakeup bench's first run ends at 8 us in place of 10 (and later at 7.5 us). The output enters its
+  1% band at 6.15 us at every corner (the wake-up of 5.583 us after the release at 0.5675 us), and no
+  later sample leaves it up to 10 us in the CI run of 3c62f94; a wake-up later than about 7 us would now
+  give no figure, and so fail, rather than pass.
 
 Each was run at the three corners on the extracted biquad1 (``signoff sim signoff/pohlowpass.toml BENCH
 --corner tt,ss_cold,ff_hot``, the stability bench with ``--schematic``, which it is in CI too), against the
@@ -238,7 +238,7 @@ CI run of 3c62f94:
      - ss_cold, before and after
      - ff_hot, before and after
    * - stability, worst margin
-     - 74.569 and 74.569 deg
+     - 74.569 and 74.574 deg
      - 78.482 and 78.482 deg
      - 74.069 and 74.069 deg
    * - stability, CM overshoot
@@ -262,13 +262,33 @@ CI run of 3c62f94:
      - 5.583 and 5.583 us
      - 5.583 and 5.583 us
 
-Every loop margin is the same to the printed digit. The common-mode step now has two OTAs on the bias
+The worst margin moved by 0.005 degrees at tt, where the loops' deck lost the common-mode circuits on
+the bias lines, and not at all at the other corners. The common-mode step now has two OTAs on the bias
 lines in place of ten, and at ss_cold the ota's output common mode overshoots by 0.35%, against the
 row's 20%. At tt the dc figures are within the tolerances above; at ss_cold the gain moved by 0.0011 dB,
 about what the old run's own ring left (0.026% of drift at its end), and at ff_hot the offset by 0.026 mV.
 Under mismatch the offset's ring drifts more at 4 us: three samples at tt read 0.117, 0.057 and 0.060%
 against 0.064, 0.042 and 0.053% in the 5 us runs, with their offsets within 0.07 mV and gains within
 0.0008 dB of those runs (``signoff sim signoff/pohlowpass.toml dc --corner tt --samples 3``).
+
+These three brought CI to 127.2 core-minutes (CI run of c2562fb), still short of the room wanted, and
+three more changes followed:
+
+- The response bench's run ends at 7 us in place of 9, so its fit takes one tone period after 5 us in
+  place of two. A least-squares fit of a sine of known frequency over whole periods needs only one; the
+  gain at 500 kHz read -3.07841, -3.10412 and -3.07392 dB at tt, ss_cold and ff_hot against -3.07843,
+  -3.10427 and -3.07392 dB in the CI run of c2562fb (``signoff sim signoff/pohlowpass.toml response
+  --corner tt,ss_cold,ff_hot --samples 0``, extracted).
+- The dc bench checks each polarity's start once, after its whole run, not first in a 1 ns run as well.
+  No dc run of the two CI runs above missed its start. Four runs at tt (nominal and three samples) gave
+  the same figures to the printed digit.
+- The wakeup run ends at 7.5 us.
+
+Tried and not kept: dc runs of 3.5 us, whose offsets under mismatch moved by up to 0.35 mV against the 4
+us runs, and with no saving of time in that trial; a 4 ns largest step in the dc bench, with no saving;
+the thd record from 2 to 18 us, which read -85.1 dBc at tt against -90.3 dBc from 3 us, beyond the 3 dB
+tolerance; and section_dc runs of 2.5 us, whose gain at tt moved by 0.0016 dB and whose drift rose to
+0.08% at ff_hot, near the post's 0.1%.
 
 Tone runs with the sequencer held
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -316,6 +336,10 @@ The last ten cycles of each dc run must move by less than 0.01% (design review R
    * - in CI
      - the same with the 2 ns largest step (CI run of c75f4df)
      - 0.050%, every sample over 0.01%, and 0.026 to 0.038% at the three corners
+   * - in CI
+     - 4 us runs, the outputs at 98% and the first integrators where the shortfall sets off no ring, with
+       the two OTAs (CI run of acdfda9)
+     - 0.117%, and 0.0079 to 0.015% at the three corners
 
 The figure stays listed in ``signoff/pending`` with its best figure. Between the default and the tight
 tolerance the gain moved by 0.0001 dB and the offset by 0.005 mV at tt, and between 5 and 6 us runs

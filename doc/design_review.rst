@@ -234,7 +234,8 @@ Each case below is a failing case that the review could show.
    * - C10
      - The response fit started at 2 us, where a start error still moved the gain.
      - serious
-     - The run is 9 us and the fit starts at 5 us (two whole periods).
+     - The fit starts at 5 us: at first over two whole periods in a 9 us run, now over one in a 7 us run
+       (``doc/corners.rst``).
      - The response rows.
    * - C11
      - The switched capacitors pull vcm by 11 to 25 mV in the vcmgen bench.

@@ -33,8 +33,7 @@ and ff_hot (ff, 1.89 V, 125 C), or over 20 mismatch samples at tt where a row sa
 column says what was simulated: "extracted" is the whole filter with biquad1 from its extraction
 (fingers merged, `doc/layout.rst`) and every other block from its schematic, "schematic" is a block bench
 on schematics only. The sequencer's logic rows come from Icarus runs of its RTL and from its routed block
-(`doc/sequencer.rst`). They come from the CI run of commit 904ac6f on 2026-12-24, which gave the same
-figures as those of 6d355e8 and 61ecb9c (`.ci/run` in a fresh
+(`doc/sequencer.rst`). They come from the CI run of commit acdfda9 on 2026-12-24 (`.ci/run` in a fresh
 clone with an empty HOME, which runs `signoff run` on each configuration and leaves
 `build/signoff/NAME/spec/table.md`). That run ended SIGNOFF OPEN for the filter and SIGNOFF PASS for
 the crossings and for biquad1: every row with a bench was met, and the rows without one stand in
@@ -42,21 +41,23 @@ the crossings and for biquad1: every row with a bench was met, and the rows with
 
 | row | limit | worst | where | at tt | from |
 |---|---|---|---|---|---|
-| DC gain from +-0.5 V | within +-0.15 dB | -0.007 dB | ff_hot | -0.006 dB | extracted |
-| DC gain under mismatch, mean and 3 sigma | within +-0.15 dB | -0.014 dB | tt, 20 samples | | extracted |
-| output offset, mean and 3 sigma | within +-20 mV | 10.6 mV | tt, 20 samples | | extracted |
-| gain at 500 kHz | -3 dB +-0.5 dB | -3.120 dB | ss_cold | -3.059 dB | extracted |
-| THD, 1.2 Vpp at 125 kHz | -60 dBc or better | -66.5 dBc | ss_cold | -79.1 dBc | extracted |
-| THD at 125 C and 1.71 V, fast and slow (own row) | -60 dBc or better | -75.9 dBc | ff, 125 C, 1.71 V | | extracted |
-| wake-up from power-down release | 12 us or less | 5.58 us | ss_cold | 5.48 us | extracted |
-| power-down supply current | 5 uA or less | 0.081 uA | ff_hot | 0.007 uA | extracted |
-| power | 6 mW or less at tt | 3.17 mW | tt | 3.17 mW | extracted |
-| biquad1 alone, DC gain from +-0.5 V (`signoff/biquad1.toml`) | within +-0.15 dB | +0.026 dB | ss_cold | -0.0002 dB | extracted, section alone |
-| OTA phase margin, worst of eight loops | 60 deg or more | 68.5 deg | ss_cold | 69.2 deg | schematic OTA, biquad1's extracted wiring |
-| CMFB overshoot after a vcm step | 20% or less | 0% | every corner | 0% | schematic OTA, biquad1's extracted wiring |
+| DC gain from +-0.5 V | within +-0.15 dB | -0.015 dB | ss_cold | -0.014 dB | extracted |
+| DC gain under mismatch, mean and 3 sigma | within +-0.15 dB | -0.023 dB | tt, 20 samples | | extracted |
+| output offset, mean and 3 sigma | within +-20 mV | -9.8 mV | tt, 20 samples | | extracted |
+| gain at 500 kHz | -3 dB +-0.5 dB | -3.104 dB | ss_cold | -3.078 dB | extracted |
+| THD, 1.2 Vpp at 125 kHz | -60 dBc or better | -73.6 dBc | ss_cold | -90.3 dBc | extracted |
+| THD at 55% duty, vddd 1.89 V, vdda 1.71 V, ss, -40 C (own row) | -60 dBc or better | -68.7 dBc | ss_cold_duty | | extracted |
+| THD at 125 C and 1.71 V, fast and slow (own row) | -60 dBc or better | -75.3 dBc | ff, 125 C, 1.71 V | | extracted |
+| wake-up from power-down release | 12 us or less | 5.58 us | every corner | 5.58 us | extracted |
+| power-down supply current | 5 uA or less | 0.087 uA | ff_hot | 0.003 uA | extracted |
+| power | 6 mW or less at tt | 3.91 mW | tt | 3.91 mW | extracted |
+| biquad1 alone, DC gain from +-0.5 V (`signoff/biquad1.toml`) | within +-0.15 dB | -0.010 dB | tt | -0.010 dB | extracted, section alone |
+| OTA phase margin, worst of eight loops | 60 deg or more | 74.1 deg | ff_hot | 74.6 deg | schematic OTAs, biquad1's extracted wiring |
+| CMFB overshoot after a vcm step, both OTAs | 20% or less | 0.35% | ss_cold | 0% | schematic OTAs, biquad1's extracted wiring |
 | bias start-up | 2 us or less | 1.73 us | ss_cold | 1.47 us | schematic |
+| bias start-up at ff, -40 C, 1.89 V, res high (own row) | 2 us or less | 1.60 us | ff_cold_rc_high | | schematic |
 | sequencer edges from release to ready (own row) | exactly 22 | 22 | every corner, five phases | 22 | schematic |
-| OTA swing at 125 C and 1.71 V, fast and slow (own row) | 0.35 V or more | 0.375 V | ss, 125 C, 1.71 V | | schematic |
+| OTA swing at 125 C and 1.71 V, fast and slow, both OTAs (own rows) | 0.35 V or more | 0.375 V | ss, 125 C, 1.71 V | | schematic |
 | model against transistors at 500 kHz | within +-0.3 dB | not built | | | |
 | dynamic range from the model (stretch) | 66 dB or more | not built | | | |
 | sequencer logic bench against its model, failures | 0 | 0 | Icarus, RTL | | |
@@ -64,44 +65,42 @@ the crossings and for biquad1: every row with a bench was met, and the rows with
 | sequencer routing violations after the OpenROAD flow | 0 | 0 | routed, sky130hd | | |
 | sequencer worst setup and hold slack, 5% derate | 0 ns or more | 0.146 ns | hold at the fast corner | | |
 
-Against the schematic with estimated wire loads (CI run of ae89e61), the extracted biquad1 moved the
-THD at ss_cold from -74.0 to -66.5 dBc, the gain at 500 kHz at ss_cold from -3.069 to -3.120 dB, the
-power from 3.04 to 3.17 mW and the offset's three sigma over the 20 samples from 7.7 to 10.6 mV (the
-100-sample schematic run had given 10.8 mV). Each row is still met. The THD lost at ss_cold is in the odd
-harmonics, from the wiring on the OTAs' outputs (`doc/layout.rst`). The extracted OTA draws 7% more
-current than its schematic in the OTA bench (414 against 385 uA at tt), most likely because each
-transistor is modelled at its drawn finger width where the schematic has one wide device; this was not
-separated further. On the drawn OTA as well, the eight stability
-loops keep 72.2 degrees or more at the three corners (`make stability-extracted`, `doc/corners.rst`).
+Each section has a precision first OTA (`design/ota.spice`) and a fast second OTA
+(`design/ota_fast.spice`), since only the first reaches the output with its offset and the second sets
+the settling at ss_cold (design review A1 to A4). THD at ss_cold, vdda 1.71 V, on the extracted biquad1
+at the duty and vddd that the ports allow (`doc/corners.rst`, outside CI):
+
+| vddd | 45% duty | 50% duty | 55% duty |
+|---|---|---|---|
+| 1.71 V | -74.0 dBc | -73.6 dBc | -73.2 dBc |
+| 1.89 V | -77.5 dBc | -73.9 dBc | -68.7 dBc |
+
+On the schematic at tt the filter reads -82.4 dBc and 3.77 mW against -90.3 dBc and 3.91 mW extracted,
+and at ss_cold -75.1 against -73.6 dBc (`doc/layout.rst`). Over 24 mismatch samples at each of ss_cold
+and ff_hot, outside CI, the offset's mean and 3 sigma reached -9.9 and -9.5 mV and the DC gain's -0.022
+and -0.024 dB (`doc/corners.rst`). On both OTAs as drawn, from their extractions, the eight stability
+loops keep 76.6 degrees or more at the three corners (`make stability-extracted`, `doc/corners.rst`).
 
 The ideal z-domain design gives -3.001 dB at 500 kHz and -46.1 dB at 2 MHz. A 2 MHz tone run the same
 way as the response bench (a copy of it, at tt, on the first cut while designing) gave -46.2 dB, so
 the filter rejects four times its corner frequency by 46 dB. That run was not repeated on this design.
 
-The block testbenches print at every corner and gate nothing. In the same run the OTA had 67.8 dB of
-DC gain or more, 0.19 V or more across its tail and 0.475 V of swing per side, the unit transmission
+The block testbenches print at every corner and gate nothing. In the same run the first OTA had 64.8 dB
+of DC gain or more and the fast one 64.4 dB, 0.229 and 0.183 V or more across their tails, 0.475 V of
+swing per side and 5.7 and 3.6 uA or more in every cascode when fully steered; the unit transmission
 gate 490 ohm at most, the clock generator 1.76 ns of non-overlap and 1.20 ns of advance at ff_hot, and
 vcm settled in 0.59 us.
 
-The CI run of 904ac6f took 1562 s (26.0 minutes) of wall time and 8813 s of user and 61 s of system
-time, 147.9 core-minutes, on an 8-core machine of this kind with nothing else running, six of the
-filter's simulations and one of the crossings' at once (`.ci/run` prints the figures). Its extracted
-netlist is the same as in the two runs before it. The run of 61ecb9c, on the same simulations, took
-1490 s and 141.5 core-minutes, and that of 6d355e8 1563 s and 149 core-minutes, with a run of three
-crossing benches on four cores, outside CI, beside it for its first eight minutes. The drawn biquad1 adds about four
-core-minutes of checks of its own: drawing and extracting it, DRC, LVS and extraction again in its own
-configuration, the three section_dc runs and the layout fault. Its extraction costs little in the simulations: the dc bench at tt
-took 111 s on the extracted biquad1 and 109 s on its schematic, run side by side (with Magic's fingers
-unmerged it had taken 278 s against 99 s). The CI runs of ae89e61 and 4c456ae, with the same simulations
-on the schematic, had taken 1310 s and 132 core-minutes, and 1100 s and 110 core-minutes, with nothing
-beside them, so CI's core time varies by about 20% from run to run here, and the drawn biquad1 leaves
-only 2 to 9 core-minutes of the 150 that CI is allowed. In the CI run of c75f4df the runs' core seconds were dc 2478
-(23 runs), thd 1475 (451 at tt, 416 at ff_hot, 608 at ss_cold), wakeup 1039, stability 539, the
-crossings' tone runs 436, response 332, sequencer 187, pd 105, clockgen 103, vcmgen 67 and the rest
-under 50, with 41 s of measurement tests. A 2-core machine runs one simulation of each configuration at
-once, so the same work would take about an hour there (not run here). ngspice found two operating points
-only through its transient fallback, after gmin and source stepping failed: the stability bench's at
-ss_cold and the vcmgen bench's at tt.
+The CI run of acdfda9 took 1218 s (20.3 minutes) of wall time and 7211 s of user and 66 s of system
+time, 121.3 core-minutes, on an 8-core machine of this kind with nothing else running, six of the
+filter's simulations and one of the crossings' at once (`.ci/run` prints the figures). That leaves 28.7
+of the 150 core-minutes that CI is allowed. The two OTAs had first brought it to 139.5 core-minutes
+(CI run of 3c62f94); splitting the stability bench's transient from its loops, 4 us dc runs from a
+preload that sets off no ring, and shorter wakeup and response runs brought it down, each checked
+against the figures before it (`doc/corners.rst`). The run of c2562fb, with only the first three of
+those changes, took 1278 s and 127.2 core-minutes. Earlier runs here varied by up to 20% in core time
+on the same simulations. A 2-core machine runs one simulation of each configuration at once, so the
+same work would take about an hour there (not run here).
 
 ## Testbenches
 
@@ -237,9 +236,9 @@ remove it. The power at tt is 3.91 mW (aim 3.5), since the fast second OTAs draw
 mean and 3 sigma reaches 9.9 mV at ss_cold (aim 8), with part of its spread not traced. HD2 at tt is
 11.7 dB higher extracted than on the schematic (aim 10 dB), both at the floor of the two-period record.
 
-The dc bench's last ten cycles move by up to 0.050% in the mismatch samples of CI's 5 us runs, against
-the 0.01% that the design review asked for. Most of it is the ring of the Q 1.31 section, started by the
-preload's 2% shortfall and by the offset, which the preload does not hold (`doc/corners.rst`).
+The dc bench's last ten cycles move by up to 0.117% in the mismatch samples of CI's 4 us runs, against
+the 0.01% that the design review asked for, and by 0.008 to 0.015% in its nominal runs. It is the ring of
+the Q 1.31 section, which the offset starts and the preload does not hold (`doc/corners.rst`).
 
 ## Files
 

@@ -906,7 +906,7 @@ So the loss at 1.89 V comes from the signal-side switches' NMOS growing stronger
 fixed widths the best balance is at one vddd, and halving the NMOS moves it from 1.71 to 1.89 V. That is
 consistent with the charge that each device's channel moves at its edges, which depends on the signal
 with opposite slopes in the NMOS and the PMOS and cancels best at one gate drive, but it was not
-isolated further. A switch drive whose NMOS gate swing follows vdda, not vddd, would take vddd out; it
+isolated further. A switch drive whose NMOS gate swing follows vdda, not vddd, should take vddd out; it
 is not built. The duty works through the window: 55% leaves clk low, and so p2, for 45 ns in place of
 50, and 45% lengthens it.
 

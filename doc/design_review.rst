@@ -390,7 +390,8 @@ the measurements behind each choice are in ``doc/corners.rst``.
        vddd while that of their PMOS does not. In estimates on the schematic with biquad1's wiring lumped,
        those NMOS at half width gained 3.6 dB at the worst case and lost 6.3 dB at the same point with
        vddd at 1.71 V, while the top-plate switches' NMOS at half width gained nothing (-71.4 against
-       -72.0 dBc). No fix yet: a switch drive whose NMOS swing follows vdda would take vddd out.
+       -72.0 dBc). No fix yet: a switch drive whose NMOS swing follows vdda should take vddd out;
+       it was not simulated.
      - ``thd_duty``; the runs in ``doc/corners.rst``.
    * - A3
      - The OTA's PMOS sources were 13 units against a tail of 14, so under full steering a cascode cut

@@ -231,8 +231,8 @@ The design set itself aims beyond the specification's limits when it split the O
 of them, each listed in `signoff/pending` with its figure. THD at ss_cold on the extracted biquad1 is
 -73.6 and -73.9 dBc at 50% duty (aim -75) and -68.7 dBc at 55% duty with vddd at 1.89 V (aim -70), the
 row's -60 dBc met at all six points of duty and vddd (`doc/corners.rst`); what is left follows the
-balance of the signal-side switches' NMOS and PMOS, which vddd moves, and a switch drive on vdda would
-remove it. The power at tt is 3.91 mW (aim 3.5), since the fast second OTAs draw 618 uA each. The offset's
+balance of the signal-side switches' NMOS and PMOS, which vddd moves; a switch drive on vdda should
+remove it, but was not simulated. The power at tt is 3.91 mW (aim 3.5), since the fast second OTAs draw 618 uA each. The offset's
 mean and 3 sigma reaches 9.9 mV at ss_cold (aim 8), with part of its spread not traced. HD2 at tt is
 11.7 dB higher extracted than on the schematic (aim 10 dB), both at the floor of the two-period record.
 

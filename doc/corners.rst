@@ -219,6 +219,9 @@ was not left. Three records were longer than their figures need:
   and netlist, the loops' .ac runs (``benches/stability.sp``) and the transient with only the two OTAs
   that it steps (``benches/stability_cm.sp``), sharing supplies, bias and vcm
   (``benches/stability_common.spice``). The three corners took 117 s of CPU against about 590 s.
+  ``make stability-extracted`` on the split bench (tree of commit 667e41a) gave the same worst margin
+  on both drawn OTAs, 76.578 degrees at ff_hot, and 0% overshoot; ``make crossings`` was not run again
+  on it.
 - The dc bench runs 4 us a polarity in place of 5, from the preload that sets off no ring of the Q 1.31
   section (above).
 - The wakeup bench's first run ends at 8 us in place of 10 (and later at 7.5 us). The output enters its

@@ -375,7 +375,7 @@ the measurements behind each choice are in ``doc/corners.rst``.
        4 x 25/0.5 pair for less input capacitance, its differential load capacitors switched in during
        p1 only, where they are needed for phase margin, and its CMFB sensing in p1 only. Each lever was
        measured alone first. At 55% duty and vddd 1.89 V the extracted section now reads -68.7 dBc, and
-       -73.1 to -77.5 dBc at the other five points of the table. The aims of -75 dBc at 50% duty and -70
+       -73.2 to -77.5 dBc at the other five points of the table. The aims of -75 dBc at 50% duty and -70
        dBc at 45 and 55% are missed at 50% (-73.6 and -73.9 dBc) and at 55% with vddd 1.89 V.
      - ``thd`` at ss_cold and ``thd_duty`` at the crossing ss_cold_duty; the six-point table and the
        levers in ``doc/corners.rst``.
@@ -412,7 +412,7 @@ the measurements behind each choice are in ``doc/corners.rst``.
        its second 0.01 mV. The output offset's mean and 3 sigma reach -9.9 mV at ss_cold and -9.5 mV at
        ff_hot (24 samples each, V2), over the 8 mV aim: its sigma of 3.0 to 3.1 mV is larger than the
        2.1 mV that 2 sqrt 2 times the first OTAs' input offset gives, and the rest was not traced.
-     - ``dc_offset`` under mismatch in CI (20 samples at tt) and the 24-sample runs at ss_cold and ff_hot
+     - ``offset`` under mismatch in CI (20 samples at tt) and the 24-sample runs at ss_cold and ff_hot
        (V2).
    * - G1
      - Magic's extraction adds about 8.7 fF of metal4 to metal3 inside every 10 x 10 um MIM unit, which
@@ -473,8 +473,8 @@ the measurements behind each choice are in ``doc/corners.rst``.
      - The runs recorded in ``doc/corners.rst``.
    * - V3
      - The ``dc_settling`` pending reason blamed the solver, where the drift of the last cycles is the
-       Q 1.31 section's ring (about 0.85 us at about 460 kHz) left by the preload's 2% shortfall, and two
-       CI samples read 0.055%, above the figure stated.
+       Q 1.31 section's ring (about 0.85 us at about 460 kHz) left by the preload's 2% shortfall, and CI's
+       samples read up to 0.064% (CI run of 3c62f94), above the 0.050% stated.
      - minor
      - The reason gives that cause and the best figure. The dc bench now starts its first integrators
        where the shortfall sets off no ring (0.0079% at tt in 4 us runs), but under mismatch the offset

@@ -277,8 +277,8 @@ The largest uneven ones among them were fp to outn against fn to outp and outn t
 which the orders above reduce. With the final orders HD2 reads -105.1 dBc at tt, against -102.5 dBc for an order with
 both inputs above the outputs (both with the OTAs' sizes before their final ones). These differences
 are within the resolution above. HD3 is lower on the extraction than on the schematic at tt, and the
-extracted filter draws 3.91 against 3.77 mW at tt, most likely because each transistor is modelled at
-its drawn finger width (see the README).
+extracted filter draws 3.91 against 3.77 mW at tt, perhaps because each transistor is modelled at its
+drawn finger width where the schematic has one wide device; this was not separated.
 
 The stability testbench takes biquad1's wiring loads from the same extraction
 (``scripts/extracted_loads.py``, committed as ``benches/stability_wiring.spice``, which signoff compares

@@ -33,7 +33,8 @@ and ff_hot (ff, 1.89 V, 125 C), or over 20 mismatch samples at tt where a row sa
 column says what was simulated: "extracted" is the whole filter with biquad1 from its extraction
 (fingers merged, `doc/layout.rst`) and every other block from its schematic, "schematic" is a block bench
 on schematics only. The sequencer's logic rows come from Icarus runs of its RTL and from its routed block
-(`doc/sequencer.rst`). They come from the CI run of commit acdfda9 on 2026-12-24 (`.ci/run` in a fresh
+(`doc/sequencer.rst`). They come from the CI run of commit acdfda9 on 2026-12-24, and the run of 7917678,
+which changed only documents and pending reasons, gave the same figures (`.ci/run` in a fresh
 clone with an empty HOME, which runs `signoff run` on each configuration and leaves
 `build/signoff/NAME/spec/table.md`). That run ended SIGNOFF OPEN for the filter and SIGNOFF PASS for
 the crossings and for biquad1: every row with a bench was met, and the rows without one stand in
@@ -98,7 +99,7 @@ of the 150 core-minutes that CI is allowed. The two OTAs had first brought it to
 (CI run of 3c62f94); splitting the stability bench's transient from its loops, 4 us dc runs from a
 preload that sets off no ring, and shorter wakeup and response runs brought it down, each checked
 against the figures before it (`doc/corners.rst`). The run of c2562fb, with only the first three of
-those changes, took 1278 s and 127.2 core-minutes. Earlier runs here varied by up to 20% in core time
+those changes, took 1278 s and 127.2 core-minutes, and that of 7917678 1172 s and 116.9 core-minutes. Earlier runs here varied by up to 20% in core time
 on the same simulations. A 2-core machine runs one simulation of each configuration at once, so the
 same work would take about an hour there (not run here).
 

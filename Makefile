@@ -3,7 +3,7 @@ YOSYS ?= yosys
 CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .DELETE_ON_ERROR:
-.PHONY: all test rtl layout pytest check-pdk crossings mismatch logic flow stability-extracted
+.PHONY: all test rtl layout pytest check-pdk crossings mismatch logic flow stability-extracted model-plots
 
 BENCHES = dc response thd wakeup pd stability startup
 JOBS ?= 8
@@ -100,3 +100,12 @@ build/rtl/sequencer_ready.ic: build/rtl/sequencer.spice scripts/ready_state.py |
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# The model's datasheet curves, from one model bench run at tt, outside CI. TONES may name a CSV of
+# transistor tones (frequency_hz, gain_db) to draw beside the model.
+TONES ?=
+model-plots: rtl layout
+	signoff sim signoff/pohlowpass.toml model --corner tt --samples 0 -j 1 --out build/model_tt
+	$(PYTHON) model/plots.py build/model_tt/spec/model/tt/model_parameters.json \
+	  --source "tt, make model-plots" $(if $(TONES),--tones $(TONES) --tones-source "transistors, make response-sweep") \
+	  --out doc

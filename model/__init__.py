@@ -1,0 +1,1 @@
+"""The filter's model: charge equations of the two biquads with parameters from block simulations."""

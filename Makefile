@@ -3,7 +3,8 @@ YOSYS ?= yosys
 CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .DELETE_ON_ERROR:
-.PHONY: all test rtl layout pytest check-pdk crossings mismatch logic flow stability-extracted model-plots
+.PHONY: all test rtl layout pytest check-pdk crossings mismatch logic flow stability-extracted model-plots \
+	datasheet-runs doc-plots
 
 BENCHES = dc response thd wakeup pd stability startup
 JOBS ?= 8
@@ -39,6 +40,20 @@ crossings: rtl
 mismatch: rtl
 	signoff sim signoff/pohlowpass.toml dc --corner tt --samples 100 -j $(JOBS) --out build/mismatch
 	cat build/mismatch/spec/table.md
+
+# the runs behind the datasheet's plots, at typical on two cores, outside CI
+DATASHEET_RUN ?= build/datasheet
+MISMATCH_RUN ?= build/mismatch
+DATASHEET_JOBS ?= 2
+datasheet-runs: rtl layout
+	signoff sim signoff/pohlowpass.toml wakeup thd response --corner tt --samples 0 -j $(DATASHEET_JOBS) \
+	  --out $(DATASHEET_RUN)
+
+# the datasheet's plots from those runs and from `make mismatch`, outside CI (DOC_PLOTS="wakeup thd" leaves
+# out the histograms)
+DOC_PLOTS ?=
+doc-plots:
+	$(PYTHON) scripts/datasheet_plots.py $(DOC_PLOTS) --run $(DATASHEET_RUN) --mismatch $(MISMATCH_RUN) --out doc
 
 # the sequencer's logic testbench and reset test, failing on any mismatch or unknown, and its place and route
 logic:

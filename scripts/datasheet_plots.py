@@ -217,12 +217,13 @@ def mismatch_samples(run, corner):
     """Offset and DC gain of every sample of a dc mismatch run, from each sample's records."""
     folder = Path(run) / "spec" / "dc"
     pattern = re.compile(re.escape(corner) + r"_sample_(\d+)")
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: no such folder, so {run} holds no dc run")
     numbered = {}
-    if folder.is_dir():
-        for entry in folder.iterdir():
-            match = pattern.fullmatch(entry.name)
-            if match and entry.is_dir():
-                numbered[int(match.group(1))] = entry
+    for entry in folder.iterdir():
+        match = pattern.fullmatch(entry.name)
+        if match and entry.is_dir():
+            numbered[int(match.group(1))] = entry
     if len(numbered) < 2:
         raise MeasureError(f"{folder}: {len(numbered)} mismatch samples at {corner}, need 2 or more")
     if sorted(numbered) != list(range(1, len(numbered) + 1)):

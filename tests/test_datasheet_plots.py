@@ -253,3 +253,10 @@ def test_script_fails_without_the_run(tmp_path):
     assert result.returncode == 1
     assert "holds no thd run at tt" in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+def test_script_fails_without_the_mismatch_run(tmp_path):
+    result = run_script("mismatch", "--mismatch", tmp_path / "none", "--out", tmp_path / "out")
+    assert result.returncode == 1
+    assert "holds no dc run" in result.stderr
+    assert not (tmp_path / "out").exists()

@@ -59,8 +59,8 @@ the crossings and for biquad1: every row with a bench was met, and the rows with
 | bias start-up at ff, -40 C, 1.89 V, res high (own row) | 2 us or less | 1.60 us | ff_cold_rc_high | | schematic |
 | sequencer edges from release to ready (own row) | exactly 22 | 22 | every corner, five phases | 22 | schematic |
 | OTA swing at 125 C and 1.71 V, fast and slow, both OTAs (own rows) | 0.35 V or more | 0.375 V | ss, 125 C, 1.71 V | | schematic |
-| model against transistors at 500 kHz | within +-0.3 dB | not built | | | |
-| dynamic range from the model (stretch) | 66 dB or more | not built | | | |
+| model against transistors at 500 kHz | within +-0.3 dB | 0.023 dB | ss_cold | 0.010 dB | model and extracted |
+| dynamic range from the model (stretch) | 66 dB or more | 61.6 dB (unmet) | ff_hot | 63.6 dB | model, an estimate from .noise plus kT/C |
 | sequencer logic bench against its model, failures | 0 | 0 | Icarus, RTL | | |
 | sequencer reset test, unknown outputs | 0 | 0 | Icarus, RTL | | |
 | sequencer routing violations after the OpenROAD flow | 0 | 0 | routed, sky130hd | | |
@@ -219,8 +219,7 @@ ready. The output then follows the filter's step response.
 
 Only biquad1 is drawn. biquad2, the references, the clock generator and the sequencer's cells are
 simulated from their schematics with estimated wire loads, and the macro has no layout of its own. The
-Python model, the two planted circuit faults, the datasheet and the self-test are not built, and
-`signoff/pending` lists each of them.
+self-test is not built, and `signoff/pending` lists it.
 
 vcm comes from a plain resistor divider of about 25 uA. In the vcmgen bench, whose sampled nodes are
 fixed sources at vdda/2 +-0.3 V, the switches pull vcm away from vdda/2 by 11 mV at tt and 25 mV at
@@ -234,8 +233,13 @@ of them, each listed in `signoff/pending` with its figure. THD at ss_cold on the
 row's -60 dBc met at all six points of duty and vddd (`doc/corners.rst`); what is left follows the
 balance of the signal-side switches' NMOS and PMOS, which vddd moves; a switch drive on vdda should
 remove it, but was not simulated. The power at tt is 3.91 mW (aim 3.5), since the fast second OTAs draw 618 uA each. The offset's
-mean and 3 sigma reaches 9.9 mV at ss_cold (aim 8), with part of its spread not traced. HD2 at tt is
+mean and 3 sigma reaches 9.9 mV at ss_cold (aim 8); the model traces its spread to the first OTAs'
+folding sources and sinks as much as to their input pairs (`doc/model.rst`). HD2 at tt is
 11.7 dB higher extracted than on the schematic (aim 10 dB), both at the floor of the two-period record.
+
+The model puts the dynamic range at 61.6 to 65.3 dB over the corners, against the specification's
+stretch row of 66 dB, which gates nothing. At tt about three quarters of the output noise is the OTAs'
+sampled thermal noise (`doc/model.rst`). `signoff/pending` keeps the figure as `dynamic_range_aim`.
 
 The dc bench's last ten cycles move by up to 0.117% in the mismatch samples of CI's 4 us runs, against
 the 0.01% that the design review asked for, and by 0.008 to 0.015% in its nominal runs. It is the ring of
@@ -248,8 +252,9 @@ the Q 1.31 section, which the offset starts and the preload does not hold (`doc/
 | `design/` | one SPICE subcircuit a block: ota (the precision first OTA), ota_fast (the fast second OTA), bias, vcmgen, switches, bqcore with biquad1 and biquad2, capbanks (generated), clockgen, pdgate, pohlowpass (top) |
 | `rtl/sequencer.sv` | wake-up sequencer |
 | `layout/` | biquad1's layout script, with its two OTAs, switch row, capacitor array and device shapes |
+| `model/` | the filter's model: charge equations, parameters from the model bench, mismatch draws and the datasheet's model curves (`doc/model.rst`) |
 | `scripts/` | z-domain design, sequencer synthesis and its SPICE writer, sequencer ready state, layout picture, finger merging, the stability loads from the extraction, the OTAs' mirrored couplings and the THD run's harmonics |
 | `benches/` | ngspice testbenches, and the measurement scripts under `benches/post/` |
 | `signoff/` | sign-off configuration, the copy of the locked limits, and the open items |
 | `tests/` | tests of the measurement code, with their input files under `tests/cases/` |
-| `doc/` | design review, design failures, layout, the sequencer, and corners, crossings and bench numerics |
+| `doc/` | datasheet, design review, design failures, the model, layout, the sequencer, corners, crossings and bench numerics, and the long sweeps |

@@ -186,3 +186,29 @@ residue to its square root; slewing shortens the window as its formula says; the
 reaches the output twice; the noise of a lone charge equals the sum of squares of its impulse
 response; a missing, garbled, non-finite or repeated block figure, a garbled noise record and a
 missing capacitor bank fail.
+
+Planted circuit faults
+----------------------
+
+Two ``[[fault]]`` entries in ``signoff/pohlowpass.toml`` plant slips that a designer could make in the
+circuit, each as a patch that signoff applies to a copy of the project.
+
+``tests/faults/k4_damping_short.patch`` types biquad2's K4 as 6 units instead of 7 in the design
+table of ``scripts/zdesign.py`` and regenerates the banks and biquad2 from it, as the generator
+writes them. Q rises, and the gain at 500 kHz moves from -3.00 to -1.66 dB in the z-domain design and
+the model, and to -1.74 dB on transistors at tt (``signoff sim ... response --corner tt`` on the
+patched tree, biquad1 extracted). The model reads biquad2's banks from the same files, so its own
+figure moves with the circuit's and ``model_agreement`` holds; the fault is aimed at ``gain_500k``,
+which fails at every corner.
+
+``tests/faults/fast_cmfb_sense_on_nb.patch`` ties the fast OTA's two CMFB sense capacitors to nb, the
+gate line of the sinks' bias half, in place of cmc, the gate line of their CMFB half. In p2 no
+capacitor then ties cmc to the outputs, and the output common mode rings after the stability bench's
+50 mV vcm step: 26.8, 30.2 and 31.7% overshoot at tt, ss_cold and ff_hot against the 20% of
+``cmfb_stability`` (schematic OTAs, biquad1's extracted wiring, ``signoff sim ... stability`` on the
+patched tree), while every loop's phase margin is unchanged. Slips that keep the circuit symmetric
+(both sense capacitors on one output, the CMFB's phases swapped) moved no margin by more than about 1
+degree and left the step as it was, so the bench cannot catch them. A swapped precharge in the
+precision OTA moved its output common mode to about 455 mV and the step the wrong way, and the bench
+passed it, since it judges the overshoot alone (listed in ``signoff/pending`` as
+``stability_cm_level``).

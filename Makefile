@@ -4,7 +4,7 @@ CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 
 .DELETE_ON_ERROR:
 .PHONY: all test rtl layout pytest check-pdk crossings mismatch logic flow stability-extracted model-plots \
-	datasheet-runs doc-plots
+	datasheet-runs doc-plots response-sweep
 
 BENCHES = dc response thd wakeup pd stability startup
 JOBS ?= 8
@@ -54,6 +54,16 @@ datasheet-runs: rtl layout
 DOC_PLOTS ?=
 doc-plots:
 	$(PYTHON) scripts/datasheet_plots.py $(DOC_PLOTS) --run $(DATASHEET_RUN) --mismatch $(MISMATCH_RUN) --out doc
+
+# The whole filter's gain at tones up to 2 MHz at typical against the z-domain design, outside CI. The decks
+# are the response bench with its tone, preload and run length changed, run in a configuration that includes
+# the filter's own, so biquad1 comes from its extraction as in CI (doc/sweeps.rst).
+SWEEP_TONES = 50e3 200e3 400e3 500e3 700e3 1e6 1.5e6 2e6
+response-sweep: rtl layout
+	$(PYTHON) scripts/response_sweep.py decks build/sweep $(SWEEP_TONES)
+	@status=0; signoff sim build/sweep/response_sweep.toml $$(cat build/sweep/benches) --corner tt --samples 0 \
+	  -j $(JOBS) --out build/sweep/out || status=1; \
+	$(PYTHON) scripts/response_sweep.py table build/sweep/out $(SWEEP_TONES) || status=1; exit $$status
 
 # the sequencer's logic testbench and reset test, failing on any mismatch or unknown, and its place and route
 logic:

@@ -4,7 +4,7 @@ CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 
 .DELETE_ON_ERROR:
 .PHONY: all test rtl layout pytest check-pdk crossings mismatch logic flow stability-extracted model-plots \
-	datasheet-runs doc-plots response-sweep
+	datasheet-runs doc-plots response-sweep mismatch-figures
 
 BENCHES = dc response thd wakeup pd stability startup
 JOBS ?= 8
@@ -54,6 +54,10 @@ datasheet-runs: rtl layout
 DOC_PLOTS ?=
 doc-plots:
 	$(PYTHON) scripts/datasheet_plots.py $(DOC_PLOTS) --run $(DATASHEET_RUN) --mismatch $(MISMATCH_RUN) --out doc
+
+# mean, sigma and extremes of the dc figures over the samples of the last mismatch run
+mismatch-figures:
+	$(PYTHON) scripts/mismatch_figures.py build/mismatch
 
 # The whole filter's gain at tones up to 2 MHz at typical against the z-domain design, outside CI. The decks
 # are the response bench with its tone, preload and run length changed, run in a configuration that includes

@@ -79,12 +79,15 @@ at the duty and vddd that the ports allow (`doc/corners.rst`, outside CI):
 On the schematic at tt the filter reads -82.4 dBc and 3.77 mW against -90.3 dBc and 3.91 mW extracted,
 and at ss_cold -75.1 against -73.6 dBc (`doc/layout.rst`). Over 24 mismatch samples at each of ss_cold
 and ff_hot, outside CI, the offset's mean and 3 sigma reached -9.9 and -9.5 mV and the DC gain's -0.022
-and -0.024 dB (`doc/corners.rst`). On both OTAs as drawn, from their extractions, the eight stability
-loops keep 76.6 degrees or more at the three corners (`make stability-extracted`, `doc/corners.rst`).
+and -0.024 dB (`doc/corners.rst`). Over 100 samples at tt (`make mismatch`) the offset's reached -9.7 and
+9.8 mV and the DC gain's -0.023 dB, as CI's 20 samples give (`doc/sweeps.rst`). On both OTAs as drawn,
+from their extractions, the eight stability loops keep 76.6 degrees or more at the three corners
+(`make stability-extracted`, `doc/corners.rst`).
 
-The ideal z-domain design gives -3.001 dB at 500 kHz and -46.1 dB at 2 MHz. A 2 MHz tone run the same
-way as the response bench (a copy of it, at tt, on the first cut while designing) gave -46.2 dB, so
-the filter rejects four times its corner frequency by 46 dB. That run was not repeated on this design.
+The z-domain design of the drawn unit ratios gives -3.001 dB at 500 kHz and -46.1 dB at 2 MHz. Tone
+runs made as the response bench is, at tt with the extracted biquad1 from 50 kHz to 2 MHz, read 0.015 to
+0.080 dB below that design at every tone, and -46.18 dB at 2 MHz, so the filter rejects four times its
+corner frequency by 46 dB (`make response-sweep`, outside CI, `doc/sweeps.rst`).
 
 The block testbenches print at every corner and gate nothing. In the same run the first OTA had 64.8 dB
 of DC gain or more and the fast one 64.4 dB, 0.229 and 0.183 V or more across their tails, 0.475 V of
@@ -153,7 +156,9 @@ module among them) draws the layout and runs the measurement scripts and the tes
 | `make` | builds the sequencer netlist and runs the filter's testbenches at the typical corner, printing the table of figures |
 | `make test` | what CI runs (`.ci/run` calls it): builds from source, runs the measurement tests, runs `signoff run` on `signoff/pohlowpass.toml`, `signoff/crossings.toml` and `signoff/biquad1.toml`, and prints the open items |
 | `make crossings` | each block's shortest bench once at the crossings of `signoff/crossings.toml`, outside CI (results in `doc/corners.rst`) |
-| `make mismatch` | the dc bench at tt over 100 mismatch samples, outside CI |
+| `make mismatch` | the dc bench at tt over 100 mismatch samples, outside CI (results in `doc/sweeps.rst`) |
+| `make mismatch-figures` | mean, sigma and extremes of the dc figures over the samples in `build/mismatch` |
+| `make response-sweep` | the whole filter's gain at tones from 50 kHz to 2 MHz at tt against the z-domain design, outside CI (`doc/sweeps.rst`) |
 | `make layout` | draws biquad1 (`build/layout/biquad1.gds`, and each OTA alone), extracts it and merges its fingers into the netlist that the testbenches simulate |
 | `make doc/biquad1_layout.png` | redraws the layout's picture |
 | `make stability-extracted` | the stability loops on the drawn OTA as well, at the three corners, outside CI (`doc/corners.rst`) |
@@ -241,9 +246,10 @@ The model puts the dynamic range at 61.6 to 65.3 dB over the corners, against th
 stretch row of 66 dB, which gates nothing. At tt about three quarters of the output noise is the OTAs'
 sampled thermal noise (`doc/model.rst`). `signoff/pending` keeps the figure as `dynamic_range_aim`.
 
-The dc bench's last ten cycles move by up to 0.117% in the mismatch samples of CI's 4 us runs, against
-the 0.01% that the design review asked for, and by 0.008 to 0.015% in its nominal runs. It is the ring of
-the Q 1.31 section, which the offset starts and the preload does not hold (`doc/corners.rst`).
+The dc bench's last ten cycles move by up to 0.117% in the mismatch samples of CI's 4 us runs (0.156%
+over the 100 samples of `make mismatch`), against the 0.01% that the design review asked for, and by
+0.008 to 0.015% in its nominal runs. It is the ring of the Q 1.31 section, which the offset starts and
+the preload does not hold (`doc/corners.rst`).
 
 ## Files
 
@@ -253,8 +259,8 @@ the Q 1.31 section, which the offset starts and the preload does not hold (`doc/
 | `rtl/sequencer.sv` | wake-up sequencer |
 | `layout/` | biquad1's layout script, with its two OTAs, switch row, capacitor array and device shapes |
 | `model/` | the filter's model: charge equations, parameters from the model bench, mismatch draws and the datasheet's model curves (`doc/model.rst`) |
-| `scripts/` | z-domain design, sequencer synthesis and its SPICE writer, sequencer ready state, layout picture, finger merging, the stability loads from the extraction, the OTAs' mirrored couplings and the THD run's harmonics |
+| `scripts/` | z-domain design, sequencer synthesis and its SPICE writer, sequencer ready state, layout picture, finger merging, the stability loads from the extraction, the OTAs' mirrored couplings, the THD run's harmonics, the response sweep's decks and table, the mismatch run's statistics, and the datasheet's transistor plots |
 | `benches/` | ngspice testbenches, and the measurement scripts under `benches/post/` |
 | `signoff/` | sign-off configuration, the copy of the locked limits, and the open items |
-| `tests/` | tests of the measurement code, with their input files under `tests/cases/` |
-| `doc/` | datasheet, design review, design failures, the model, layout, the sequencer, corners, crossings and bench numerics, and the long sweeps |
+| `tests/` | tests of the measurement code and the model, with their input files under `tests/cases/` |
+| `doc/` | datasheet, design review, design failures, the model, layout, the sequencer, corners, crossings and bench numerics, and the long sweeps outside CI |

@@ -131,10 +131,10 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The model's datasheet curves, from one model bench run at tt, outside CI. TONES may name a CSV of
-# transistor tones (frequency_hz, gain_db) to draw beside the model.
+# transistor tones (frequency_hz, gain_db), such as build/sweep/out/tones.csv from make response-sweep.
 TONES ?=
 model-plots: rtl layout
 	signoff sim signoff/pohlowpass.toml model --corner tt --samples 0 -j 1 --out build/model_tt
 	$(PYTHON) model/plots.py build/model_tt/spec/model/tt/model_parameters.json \
-	  --source "tt, make model-plots" $(if $(TONES),--tones $(TONES) --tones-source "transistors, make response-sweep") \
+	  --source "tt, make model-plots" $(if $(TONES),--tones $(TONES) --tones-source "transistors, biquad1 extracted, tt, make response-sweep") \
 	  --out doc

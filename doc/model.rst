@@ -166,14 +166,67 @@ OTA the largest part (145 uV), and a quarter is kT/C. The dynamic range misses t
 dB by 0.7 to 4.4 dB, and stands in ``signoff/pending`` as ``dynamic_range_aim``. More of it would
 take lower-noise OTAs (more current, or narrower bandwidth in the phases that have time to spare).
 
+Against the transistors over frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench's parameters at tt (``make model-plots``, run ``build/model_tt``) against the tones
+of ``make response-sweep`` (``doc/sweeps.rst``, whole filter with biquad1 extracted, tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone
+     - Transistors
+     - Model
+     - Model minus transistors
+   * - 50 kHz
+     - -0.013 dB
+     - -0.002 dB
+     - +0.011 dB
+   * - 200 kHz
+     - 0.002 dB
+     - 0.012 dB
+     - +0.011 dB
+   * - 400 kHz
+     - -0.668 dB
+     - -0.657 dB
+     - +0.011 dB
+   * - 500 kHz
+     - -3.078 dB
+     - -3.068 dB
+     - +0.010 dB
+   * - 700 kHz
+     - -12.036 dB
+     - -12.030 dB
+     - +0.006 dB
+   * - 1 MHz
+     - -23.878 dB
+     - -23.877 dB
+     - +0.001 dB
+   * - 1.5 MHz
+     - -37.219 dB
+     - -37.227 dB
+     - -0.008 dB
+   * - 2 MHz
+     - -46.184 dB
+     - -46.201 dB
+     - -0.016 dB
+
+The model stays within 0.016 dB of the transistors up to 2 MHz. In the passband it reads 0.011 dB
+high, the same shortfall of the transistors' DC gain that the model does not explain. Over the 100
+mismatch samples of ``make mismatch`` (``doc/sweeps.rst``) the transistors' DC gain has a sigma of
+3.03 mdB and the offset one of 3.25 mV; the model's 2000 draws give 3.01 mdB and 2.96 mV.
+
 Curves
 ------
 
-``make model-plots`` runs the model bench at tt into ``build/model_tt`` and draws
-``doc/model_response.png`` (10 kHz to 5 MHz, with the transistor tones of ``make response-sweep``
-when ``TONES`` names their CSV), ``doc/model_noise.png`` and ``doc/model_distributions.png`` (2000
-draws with seed 1 of the MIM units of K1 and K2, each OTA's offset and each injection residue).
-Every plot is labelled as from the model.
+``make model-plots TONES=build/sweep/out/tones.csv`` runs the model bench at tt into
+``build/model_tt`` and draws ``doc/model_response.png`` (10 kHz to 5 MHz, with the transistor tones
+that ``make response-sweep`` wrote to ``build/sweep/out/tones.csv``), ``doc/model_noise.png`` and
+``doc/model_distributions.png`` (2000 draws with seed 1 of the MIM units of K1 and K2, each OTA's
+offset and each injection residue). Every plot is labelled as from the model. The committed PNGs come
+from the model bench run ``build/model_tt`` on the tree of commit cfce024 and from the tones of the
+sweep that ``doc/sweeps.rst`` records.
 
 Tests
 -----

@@ -26,7 +26,8 @@ benches, so they get the same cells, biquad1's extraction among them. The target
    signoff sim build/sweep/response_sweep.toml tone_50k tone_200k ... tone_2000k --corner tt --samples 0 \
      -j $(JOBS) --out build/sweep/out
 
-and prints the table from each run's figures. The copy at 500 kHz is the CI deck to the byte, which
+and prints the table from each run's figures, writing the measured gains to
+``build/sweep/out/tones.csv`` for the model's plot (``doc/model.rst``). The copy at 500 kHz is the CI deck to the byte, which
 ``tests/test_response_sweep.py`` checks.
 
 Every copy is measured by ``benches/post/tone.py``, which takes the tone and fits it as

@@ -43,14 +43,14 @@ def response_plot(model, source, tones, tones_source, out):
     figure, axes = plt.subplots(figsize=SIZE)
     axes.semilogx(frequencies, gain, label="model")
     if tones is not None:
-        axes.semilogx(tones[:, 0], tones[:, 1], "o", label=f"transistors ({tones_source})")
+        axes.semilogx(tones[:, 0], tones[:, 1], "o", label=tones_source)
     axes.axvline(500e3, color="0.7", lw=0.8)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain (dB)")
     axes.set_ylim(-100, 5)
     axes.grid(True, which="both", lw=0.3)
     axes.legend(loc="lower left")
-    label(axes, source)
+    label(axes, source, top=True)
     figure.tight_layout()
     figure.savefig(out, dpi=100)
     plt.close(figure)
@@ -84,8 +84,8 @@ def distribution_plot(gains, offsets, source, out):
     for axes, values, unit in ((left, gains * 1e3, "mdB"), (right, offsets * 1e3, "mV")):
         axes.text(0.02, 0.98, f"mean {values.mean():.2f} {unit}\nsigma {values.std():.2f} {unit}",
                   transform=axes.transAxes, va="top", fontsize=8)
-    label(right, source)
-    figure.tight_layout()
+    figure.text(0.99, 0.01, source, ha="right", va="bottom", fontsize=8, color="0.35")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(out, dpi=100)
     plt.close(figure)
 

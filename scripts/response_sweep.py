@@ -139,7 +139,9 @@ def read_figures(run):
 
 
 def table(out, tones, corner="tt"):
+    """Prints the comparison and writes the measured gains to out/tones.csv for the model's plot."""
     rows = [("tone", "transistors (dB)", "z-domain design (dB)", "difference (dB)", "residual (dB)")]
+    measured_rows = []
     missing = 0
     for tone in tones:
         design = design_db(tone)
@@ -149,11 +151,13 @@ def table(out, tones, corner="tt"):
             missing += 1
             continue
         measured = figures["gain_db"]
+        measured_rows.append(f"{tone:g},{measured:.4f}")
         rows.append((label(tone), f"{measured:.3f}", f"{design:.3f}", f"{measured - design:+.3f}",
                      f"{figures['residual_db']:.1f}"))
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     for row in rows:
         print("  ".join(cell.rjust(width) for cell, width in zip(row, widths)))
+    (out / "tones.csv").write_text("\n".join(["frequency_hz,gain_db", *measured_rows]) + "\n")
     if missing:
         print(f"{missing} tone(s) gave no figure", file=sys.stderr)
     return 1 if missing else 0

@@ -13,7 +13,9 @@ Every block is a hand-written SPICE subcircuit on the kit's transistors, and the
 SystemVerilog synthesised to sky130_fd_sc_hd cells and simulated as their transistors, with junction
 areas and 1 fF of wire a net added to the kit's cell netlists, which have neither. biquad1 is drawn by
 a KLayout Python script, and every whole-filter testbench simulates its extracted netlist
-(`doc/layout.rst`); the other blocks are simulated from their schematics with estimated wire loads.
+(`doc/layout.rst`); the other blocks are simulated from their schematics with estimated wire loads. The
+macro's datasheet is `doc/datasheet.rst`, and its Python model, with parameters from block simulations,
+is described in `doc/model.rst`.
 
 ```
    vinp, vinn --> biquad1 (Q 0.54, 2 OTAs) --> biquad2 (Q 1.31, 2 OTAs) --> voutp, voutn
@@ -159,6 +161,8 @@ module among them) draws the layout and runs the measurement scripts and the tes
 | `make mismatch` | the dc bench at tt over 100 mismatch samples, outside CI (results in `doc/sweeps.rst`) |
 | `make mismatch-figures` | mean, sigma and extremes of the dc figures over the samples in `build/mismatch` |
 | `make response-sweep` | the whole filter's gain at tones from 50 kHz to 2 MHz at tt against the z-domain design, outside CI (`doc/sweeps.rst`) |
+| `make model-plots` | the model bench at tt and the model's datasheet curves; `TONES=build/sweep/out/tones.csv` adds the sweep's tones (`doc/model.rst`) |
+| `make datasheet-runs`, `make doc-plots` | the wakeup, thd and response benches at tt into `build/datasheet`, and the datasheet's transistor plots from them and from `build/mismatch` |
 | `make layout` | draws biquad1 (`build/layout/biquad1.gds`, and each OTA alone), extracts it and merges its fingers into the netlist that the testbenches simulate |
 | `make doc/biquad1_layout.png` | redraws the layout's picture |
 | `make stability-extracted` | the stability loops on the drawn OTA as well, at the three corners, outside CI (`doc/corners.rst`) |

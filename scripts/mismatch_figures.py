@@ -8,24 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
+from response_sweep import read_figures as read_post
+
 FIGURES = (("gain_db", "dB", 5), ("offset_mv", "mV", 3), ("dc_drift_pct", "%", 4))
 SAMPLE = re.compile(r"_sample_(\d+)$")
-
-
-def read_post(run):
-    figures = {}
-    try:
-        lines = (run / "post.log").read_text().splitlines()
-    except OSError:
-        return figures
-    for line in lines:
-        name, equals, value = line.partition(" = ")
-        if equals:
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError:
-                pass
-    return figures
 
 
 def main():

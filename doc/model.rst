@@ -262,6 +262,10 @@ capacitor then ties cmc to the outputs, and the output common mode rings after t
 patched tree), while every loop's phase margin is unchanged. Slips that keep the circuit symmetric
 (both sense capacitors on one output, the CMFB's phases swapped) moved no margin by more than about 1
 degree and left the step as it was, so the bench cannot catch them. A swapped precharge in the
-precision OTA moved its output common mode to about 455 mV and the step the wrong way, and the bench
-passed it, since it judges the overshoot alone (listed in ``signoff/pending`` as
-``stability_cm_level``).
+precision OTA (its switched capacitors' top plates charged to nb and bottom plates to vcm) moved its
+output common mode to about 455 mV and the step the wrong way, and the bench first passed it, since
+it judged the overshoot alone. Its post now also requires the output common mode within 50 mV of vcm
+before and after the step and a move in the step's own direction, so that case gives no figure and
+fails both stability rows (tried by hand at tt, schematic OTAs). The clean design sits within 13 mV of
+vcm at every corner (CI run of 32d6e02), and the CMFB fault above still gives its overshoot figures at
+the three corners with the new check.

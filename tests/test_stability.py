@@ -224,6 +224,26 @@ def test_common_mode_that_barely_moves(tmp_path):
         stability.common_mode_overshoot(tmp_path / "stability_cm.dat")
 
 
+def test_common_mode_stepping_the_wrong_way(tmp_path):
+    # 30 mV above vcm, then 25 mV down for a 50 mV step up, so both levels lie within 50 mV of vcm
+    write(tmp_path / "stability_cm.dat", cm_columns([-0.5], start=0.93))
+    with pytest.raises(measure.MeasureError, match="moves -25.00 mV for a 50.00 mV vcm step"):
+        stability.common_mode_overshoot(tmp_path / "stability_cm.dat")
+
+
+@pytest.mark.parametrize("start", [0.83, 0.97])
+def test_common_mode_away_from_vcm(tmp_path, start):
+    # 70 mV below or 70 mV above vcm before the step, and as far from it after
+    write(tmp_path / "stability_cm.dat", cm_columns(OVERSHOOT, start=start))
+    with pytest.raises(measure.MeasureError, match="from vcm"):
+        stability.common_mode_overshoot(tmp_path / "stability_cm.dat")
+
+
+def test_common_mode_near_vcm_passes(tmp_path):
+    write(tmp_path / "stability_cm.dat", cm_columns(OVERSHOOT, start=0.86))
+    assert stability.common_mode_overshoot(tmp_path / "stability_cm.dat") == pytest.approx(20.0, abs=1e-6)
+
+
 def test_common_mode_still_moving(tmp_path):
     responses = [1 - 0.8**k for k in range(15)]
     write(tmp_path / "stability_cm.dat", cm_columns(responses))

@@ -22,6 +22,8 @@ CM_COLUMNS = ("time", "phase2", "reference")
 CM_OUTPUTS = {"ota": ("outp", "outn"), "fast": ("fast_outp", "fast_outn")}
 SMALLEST_RESPONSE = 0.5
 SETTLED = 0.02
+# largest distance of the settled output common mode from vcm, before and after the step
+LEVEL = 0.05
 LAST_SAMPLES = 3
 
 
@@ -96,8 +98,14 @@ def common_mode_overshoot(path, outputs=CM_OUTPUTS["ota"]):
         raise MeasureError(f"{path}: {before.size} p2 ends before the vcm step and {after.size} after")
 
     start, final = before[-1], after[-1]
+    for level, reference_level in ((start, first), (final, last)):
+        if abs(level - reference_level) > LEVEL:
+            raise MeasureError(
+                f"{positive}, {negative}: output common mode sits {1000 * (level - reference_level):.1f} mV "
+                f"from vcm at {1000 * reference_level:.1f} mV"
+            )
     span = final - start
-    if abs(span) < SMALLEST_RESPONSE * abs(last - first):
+    if span * (last - first) < SMALLEST_RESPONSE * (last - first) ** 2:
         raise MeasureError(
             f"{positive}, {negative}: output common mode moves {1000 * span:.2f} mV for a "
             f"{1000 * (last - first):.2f} mV vcm step"

@@ -134,7 +134,8 @@ step spans a clock edge, so the decks in which logic acts or a skipped phase wou
 moved no figure at tt beyond the tolerances in `doc/corners.rst`. The sequencer bench counts the gated-clock edges from release to ready at
 five release phases at every corner, and the count must be exactly 22. The stability bench runs two
 decks, the loops' .ac runs and the common-mode step, so that the transient carries only the two OTAs
-that it steps (`benches/stability.sh`).
+that it steps (`benches/stability.sh`). The common-mode output must sit within 50 mV of vcm
+before and after the step and move with it, or the bench gives no figure.
 
 biquad1 is also signed off alone (`signoff/biquad1.toml`). Its section_dc bench feeds it through the
 same 1 kohm sources from the project's own bias, vcmgen, clock generator and power-down gate, loads it

@@ -9,15 +9,19 @@ import sys
 from pathlib import Path
 
 ROOT = Path.cwd()
-sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "post")]
-sys.path.remove(str(Path(__file__).resolve().parent)) if str(Path(__file__).resolve().parent) in sys.path else None
+sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "post"), str(ROOT / "scripts")]
 
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, printed_figures, read_data  # noqa: E402
 import response  # noqa: E402
 from model import build as model_build  # noqa: E402
 from model.netlist import NetlistError, subcircuits, transistors, switch_widths  # noqa: E402
+from yosys_to_spice import read_cells  # noqa: E402
 
-DEVICE_KINDS = {"ota": ("ota", "xdut", "inp", "inn", "servo"), "fast": ("ota_fast", "xfast", "fastinp", "fastinn", "fastservo")}
+# each OTA kind: its cell, its instance in the block deck, its inputs and its servo sources' prefix
+DEVICE_KINDS = {
+    "ota": ("ota", "xdut", "inp", "inn", "servo"),
+    "fast": ("ota_fast", "xfast", "fastinp", "fastinn", "fastservo"),
+}
 
 
 def fail(message):
@@ -63,13 +67,13 @@ def kit_cells(lines, header):
     kit = re.search(r"^\.include\s+(\S*/sky130A)/libs\.tech/", header, re.M)
     if not kit:
         fail("the header names no sky130A kit")
-    library = subcircuits(Path(kit.group(1), "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text())
+    library = read_cells(Path(kit.group(1), "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"))
+    library = {name.lower(): cell for name, cell in library.items()}
     cells = []
     for name in sorted(wanted):
         if name not in library:
             fail(f"the kit has no cell {name}")
-        cell = library[name]
-        cells += [f".subckt {name} {' '.join(cell['ports'])}", *cell["body"], ".ends"]
+        cells += library[name]["lines"]
     return cells
 
 
@@ -105,7 +109,7 @@ def pair_lines(devices):
     """Gate capacitance of each OTA's input pair on its inp side."""
     lines = []
     for kind, (_, instance, *_) in DEVICE_KINDS.items():
-        lines.append(f"let pair = 0")
+        lines.append("let pair = 0")
         gates = [d for d in devices[kind] if d[3] == "inp"]
         if not gates:
             fail(f"no transistor of {kind} has its gate on inp")
@@ -150,12 +154,15 @@ def main():
     kit_models = re.search(r"^\.include\s+(\S*models_global\.spice)", header, re.M)
     if not temperature or not kit_models:
         fail("the header gives no .temp or no models_global include")
-    mismatch = model_build.kit_mismatch(Path(kit_models.group(1)).read_text())
+    try:
+        mismatch = model_build.kit_mismatch(Path(kit_models.group(1)).read_text())
+    except model_build.ModelError as error:
+        fail(str(error))
 
     try:
         cells = subcircuits(netlist.read_text())
         banks = subcircuits((ROOT / "design" / "capbanks.spice").read_text())
-        devices = {kind: [d for d in transistors(cells[cell])] for kind, (cell, *_) in DEVICE_KINDS.items()}
+        devices = {kind: transistors(cells[cell]) for kind, (cell, *_) in DEVICE_KINDS.items()}
         second = subcircuits((ROOT / "design" / "biquad2.spice").read_text())["biquad2"]
         first = cells["biquad1"]
         widths = [switch_widths(subcircuits((ROOT / "design" / f"biquad{n}.spice").read_text())[f"biquad{n}"])
@@ -168,15 +175,22 @@ def main():
     log = simulate(directory, "model_blocks", compose(ROOT / "benches" / "model_blocks.sp", header, netlist,
                                                       set(cells), replacements))
     required = model_build.BLOCK_FIGURES + tuple(f"{kind}_sens_{d[0]}" for kind in devices for d in devices[kind])
+    sizes = {kind: [(d[0], d[1], d[5], d[6]) for d in devices[kind]] for kind in devices}
     try:
-        blocks = model_build.read_figures(log, required)
-        noise = {kind: model_build.input_noise(directory / "model_gain.dat", directory / f"model_{kind}_noise.dat",
-                                               f"{kind}_onoise") for kind in DEVICE_KINDS}
+        blocks = model_build.check_figures(printed_figures(log, "model_blocks.log"), required)
+        gain = read_data(directory / "model_gain.dat", ("frequency", "gain_ota_mag", "gain_fast_mag"))
+        noise = {}
+        for kind in DEVICE_KINDS:
+            output = read_data(directory / f"model_{kind}_noise.dat", ("frequency", f"{kind}_onoise"))
+            noise[kind] = model_build.input_noise(gain["frequency"], gain[f"gain_{kind}_mag"],
+                                                  output["frequency"], output[f"{kind}_onoise"])
+    except (MeasureError, model_build.ModelError) as error:
+        fail(str(error))
+    try:
         caps = [model_build.section_capacitors(cell, {**banks, **cells}, blocks["mim_unit_f"])
                 for cell in (first, second)]
         filter_model, derived = model_build.build(
-            blocks, noise, caps, widths, float(temperature.group(1)),
-            {kind: [(d[0], d[1], d[5], d[6]) for d in devices[kind]] for kind in devices}, mismatch)
+            blocks, noise, caps, widths, float(temperature.group(1)), sizes, mismatch)
         model_gain = filter_model.gain_db(500e3)
         offset_sigma = model_build.output_offset_sigma(filter_model)
         dynamic_range = model_build.dynamic_range_db(filter_model)
@@ -192,7 +206,7 @@ def main():
 
     record = {"blocks": blocks, "derived": derived, "caps": caps, "widths": widths,
               "temperature": float(temperature.group(1)), "mismatch": mismatch,
-              "devices": {k: [(d[0], d[1], d[5], d[6]) for d in v] for k, v in devices.items()},
+              "devices": sizes,
               "noise": {k: [list(v[0]), list(v[1])] for k, v in noise.items()}}
     (directory / "model_parameters.json").write_text(json.dumps(record, indent=1))
 

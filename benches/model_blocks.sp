@@ -45,6 +45,14 @@ let cgg = @m.xswitch.xn.msky130_fd_pr__nfet_01v8_lvt[cgg]
 echo "switch_nmos_cgg_f = $&cgg"
 let cgg = @m.xswitch.xp.msky130_fd_pr__pfet_01v8_lvt[cgg]
 echo "switch_pmos_cgg_f = $&cgg"
+let size = @m.xswitch.xn.msky130_fd_pr__nfet_01v8_lvt[w]*1e6
+echo "switch_nmos_w_um = $&size"
+let size = @m.xswitch.xn.msky130_fd_pr__nfet_01v8_lvt[l]*1e6
+echo "switch_nmos_l_um = $&size"
+let size = @m.xswitch.xp.msky130_fd_pr__pfet_01v8_lvt[w]*1e6
+echo "switch_pmos_w_um = $&size"
+let size = @m.xswitch.xp.msky130_fd_pr__pfet_01v8_lvt[l]*1e6
+echo "switch_pmos_l_um = $&size"
 
 * gate capacitance of each input pair, one side, then every transistor's offset sensitivity,
 * both written in by benches/model_bench.py from the OTAs' netlists

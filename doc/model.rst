@@ -89,7 +89,7 @@ fails.
      - the same deck, ``.noise`` on each OTA's output referred to its input by the .ac gain
    * - Offset sensitivities, input-pair capacitance
      - the same deck, one DC solve a transistor; gate capacitance from the operating point
-   * - Switch on-resistance and gate capacitance
+   * - Switch on-resistance, gate capacitance and device sizes
      - the same deck, a unit transmission gate (1/3.6 um) closed at vcm
    * - Unit capacitor
      - the same deck, a 10 x 10 um MIM unit by .ac
@@ -237,8 +237,10 @@ C4/(C3 A1)), and halving the gain doubles the error; the settling residue matche
 gain at 500 kHz matches the z-domain design with K1, K2 and K3 scaled by it, and halving Gm takes the
 residue to its square root; slewing shortens the window as its formula says; the first OTA's offset
 reaches the output twice; the noise of a lone charge equals the sum of squares of its impulse
-response; a missing, garbled, non-finite or repeated block figure, a garbled noise record and a
-missing capacitor bank fail.
+response; a missing, garbled, non-finite or repeated block figure and a missing capacitor bank fail,
+and the input noise is the output noise over the gain interpolated on log axes, refusing a run beyond
+the gain's frequencies or a zero gain. The bench reads its logs and records with the posts' own readers
+(``printed_figures`` and ``read_data`` in ``benches/post/measure.py``), which have their own tests.
 
 Planted circuit faults
 ----------------------

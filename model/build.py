@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 from .filter import BOLTZMANN, Filter, Section
-from .netlist import NetlistError, capacitors, number
+from .netlist import capacitors
 
 FS = 10e6
 # Settling window of a transfer: half a period less the non-overlap and the advance, as at ss_cold
@@ -18,7 +18,8 @@ LOWEST_NOISE_HZ = 1e3
 
 # figures that the block deck prints, each needed
 BLOCK_FIGURES = (
-    "switch_ron_ohm", "switch_nmos_cgg_f", "switch_pmos_cgg_f", "mim_unit_f",
+    "switch_ron_ohm", "switch_nmos_cgg_f", "switch_pmos_cgg_f", "switch_nmos_w_um", "switch_nmos_l_um",
+    "switch_pmos_w_um", "switch_pmos_l_um", "mim_unit_f",
     "ota_dc_gain_db", "fast_dc_gain_db", "ota_gm_s", "fast_gm_s", "ota_slew_a", "fast_slew_a",
     "ota_pair_c_f", "fast_pair_c_f",
 )
@@ -28,62 +29,23 @@ class ModelError(Exception):
     pass
 
 
-def read_figures(text, required=BLOCK_FIGURES):
-    """name = value lines of a simulation log; every required name once, each a finite number."""
-    figures = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*", line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number_value = float(value)
-        except ValueError:
-            if name in required or name.startswith(("ota_sens_", "fast_sens_")):
-                raise ModelError(f"{name} is not a number: {value!r}") from None
-            continue
-        if not math.isfinite(number_value):
-            raise ModelError(f"{name} is not finite: {value!r}")
-        if name in figures:
-            raise ModelError(f"{name} is printed twice")
-        figures[name] = number_value
+def check_figures(figures, required=BLOCK_FIGURES):
+    """Every required block figure is there."""
     missing = [name for name in required if name not in figures]
     if missing:
         raise ModelError("block results missing: " + ", ".join(missing))
     return figures
 
 
-def read_columns(path, columns):
-    """A wrdata file with a header line, as an array of the named columns."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error.strerror}") from None
-    if header[: len(columns)] != list(columns) or not rows:
-        raise ModelError(f"{path}: expected columns {columns}, found {header}")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise ModelError(f"{path}: a row is not numbers") from None
-    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
-        raise ModelError(f"{path}: ragged or non-finite rows")
-    return data
-
-
-def input_noise(gain_path, noise_path, column):
-    """Input-referred noise density (V^2/Hz, differential) against frequency, from the output noise
-    and the open-loop gain, which is interpolated onto the noise run's frequencies."""
-    gain = read_columns(gain_path, ("frequency", "gain_ota_mag", "gain_fast_mag"))
-    noise = read_columns(noise_path, ("frequency", column))
-    which = 1 if column.startswith("ota") else 2
-    if np.any(gain[:, which] <= 0) or np.any(gain[:, 0] <= 0) or np.any(noise[:, 0] <= 0):
+def input_noise(frequency_gain, gain, frequency_noise, output_noise):
+    """Input-referred noise density (V^2/Hz, differential) against frequency, from an OTA's output noise
+    and its open-loop gain, which is interpolated onto the noise run's frequencies."""
+    if np.any(gain <= 0) or np.any(frequency_gain <= 0) or np.any(frequency_noise <= 0):
         raise ModelError("a zero frequency or open-loop gain")
-    if noise[0, 0] < gain[0, 0] * (1 - 1e-6) or noise[-1, 0] > gain[-1, 0] * (1 + 1e-6):
+    if frequency_noise[0] < frequency_gain[0] * (1 - 1e-6) or frequency_noise[-1] > frequency_gain[-1] * (1 + 1e-6):
         raise ModelError("the noise run reaches beyond the gain run")
-    magnitude = np.exp(np.interp(np.log(noise[:, 0]), np.log(gain[:, 0]), np.log(gain[:, which])))
-    return noise[:, 0], (noise[:, 1] / magnitude) ** 2
+    magnitude = np.exp(np.interp(np.log(frequency_noise), np.log(frequency_gain), np.log(gain)))
+    return frequency_noise, (output_noise / magnitude) ** 2
 
 
 def band_variance(frequencies, density, upper):
@@ -172,6 +134,29 @@ def offset_sigma(blocks, kind, devices, mismatch):
     return math.sqrt(total)
 
 
+def sampled_noise(noise, amplifier_figures, beta, load):
+    """An OTA's input noise as a phase ends: its density up to the closed loop's noise bandwidth."""
+    frequencies, density = noise
+    unity = beta * amplifier_figures["gm"] / (2 * math.pi * load)
+    return band_variance(frequencies, density, math.pi / 2 * unity)
+
+
+def injection_sigma(blocks, mismatch, nmos_width):
+    """Spread of the charge-injection residue at a summing node, between the two sides.
+
+    Two top-plate gates a side each leave half their channel charge there. A gate's charge spreads by its
+    gate capacitance times its threshold's sigma; the unit switch of the block deck gives both devices'
+    capacitance and size, and a switch of another NMOS width scales both of its devices alike.
+    """
+    scale = nmos_width / blocks["switch_nmos_w_um"]
+    total = 0.0
+    for device, model in (("nmos", "sky130_fd_pr__nfet_01v8_lvt"), ("pmos", "sky130_fd_pr__pfet_01v8_lvt")):
+        area = scale * blocks[f"switch_{device}_w_um"] * blocks[f"switch_{device}_l_um"]
+        total += (scale * blocks[f"switch_{device}_cgg_f"] * mismatch[model] / math.sqrt(area)) ** 2
+    one_side = math.sqrt(2 * total) / 2
+    return math.sqrt(2) * one_side
+
+
 def build(blocks, noise, sections, widths, temperature, devices, mismatch, window=WINDOW):
     """The filter's model.
 
@@ -182,7 +167,9 @@ def build(blocks, noise, sections, widths, temperature, devices, mismatch, windo
     """
     kt = BOLTZMANN * (temperature + 273.15)
     amps = {"ota": amplifier(blocks, "ota"), "fast": amplifier(blocks, "fast")}
-    ron_unit = blocks["switch_ron_ohm"]
+    def switch_ohm(nmos_width):
+        return blocks["switch_ron_ohm"] * blocks["switch_nmos_w_um"] / nmos_width
+
     sigma = {kind: offset_sigma(blocks, kind, devices[kind], mismatch) for kind in ("ota", "fast")}
     derived = {f"{kind}_offset_sigma_v": sigma[kind] for kind in sigma}
 
@@ -190,9 +177,9 @@ def build(blocks, noise, sections, widths, temperature, devices, mismatch, windo
     ideal = Filter([Section(**{k: c[k] for k in ("c1", "c2", "ca", "c3", "c4", "cb")}) for c in sections])
     steps = full_scale_steps(ideal, 500e3)
 
+    first, second = amps["ota"], amps["fast"]
     built = []
     for index, (caps, width) in enumerate(zip(sections, widths)):
-        first, second = amps["ota"], amps["fast"]
         cp1 = caps["cp1"] + first["pair"]
         cp2 = caps["cp2"] + second["pair"]
         next_c1 = sections[index + 1]["c1"] if index + 1 < len(sections) else OUTPUT_LOAD
@@ -200,13 +187,13 @@ def build(blocks, noise, sections, widths, temperature, devices, mismatch, windo
         # p1: the first OTA integrates K1 and K2
         beta1 = caps["ca"] / (caps["ca"] + caps["c1"] + caps["c2"] + cp1)
         load1 = caps["wire_v1"] + caps["ca"] * (1 - beta1)
-        tau1 = load1 / (beta1 * first["gm"]) + ron_unit * (1 / width["ws12"] + 1 / width["wt12"]) * caps["c1"]
+        tau1 = load1 / (beta1 * first["gm"]) + (switch_ohm(width["ws12"]) + switch_ohm(width["wt12"])) * caps["c1"]
         eps1 = settling(window, tau1, 2 * first["slew"] / load1, steps[2 * index])
 
         # p2: the first OTA holds v1 while K3 samples it
         beta_hold = caps["ca"] / (caps["ca"] + cp1)
         load_hold = caps["wire_v1"] + caps["c3"] + caps["ca"] * (1 - beta_hold)
-        tau_hold = load_hold / (beta_hold * first["gm"]) + ron_unit * (1 / width["ws3"] + 1 / width["wt34"]) * caps["c3"]
+        tau_hold = load_hold / (beta_hold * first["gm"]) + (switch_ohm(width["ws3"]) + switch_ohm(width["wt34"])) * caps["c3"]
         kick = caps["c3"] / (caps["c3"] + caps["ca"] + caps["wire_v1"])
         eps_hold = kick * math.exp(-window / tau_hold)
 
@@ -214,34 +201,19 @@ def build(blocks, noise, sections, widths, temperature, devices, mismatch, windo
         feedback = caps["cb"] + caps["c4"]
         beta2 = feedback / (feedback + caps["c3"] + cp2)
         load2 = caps["wire_out"] + caps["c2"] + next_c1 + feedback * (1 - beta2)
-        tau2 = load2 / (beta2 * second["gm"]) + ron_unit * (1 / width["ws3"] + 1 / width["wt34"]) * caps["c3"]
+        tau2 = load2 / (beta2 * second["gm"]) + (switch_ohm(width["ws3"]) + switch_ohm(width["wt34"])) * caps["c3"]
         eps2 = settling(window, tau2, 2 * second["slew"] / load2, steps[2 * index + 1])
-
-        # each OTA's input noise as a phase ends, up to its closed-loop noise bandwidth
-        def ota_noise(kind, beta, load):
-            frequencies, density = noise[kind]
-            unity = beta * amps[kind]["gm"] / (2 * math.pi * load)
-            return band_variance(frequencies, density, math.pi / 2 * unity)
 
         section_noise = {
             "q1": 2 * 2 * kt * (caps["c1"] + caps["c2"]),
             "q2": 2 * 2 * kt * (caps["c3"] + caps["c4"]),
-            "n1": ota_noise("ota", beta1, load1),
-            "n1h": ota_noise("ota", beta_hold, load_hold),
-            "n2": ota_noise("fast", beta2, load2),
+            "n1": sampled_noise(noise["ota"], first, beta1, load1),
+            "n1h": sampled_noise(noise["ota"], first, beta_hold, load_hold),
+            "n2": sampled_noise(noise["fast"], second, beta2, load2),
         }
-
-        # Charge-injection residue at each summing node: two top-plate gates a side, each leaving half
-        # its channel charge there. The charge's spread is the gate capacitance times the threshold's.
-        def injection(nmos_width):
-            pmos_width = 3.6 * nmos_width
-            nmos = blocks["switch_nmos_cgg_f"] * nmos_width * mismatch["sky130_fd_pr__nfet_01v8_lvt"] / math.sqrt(nmos_width * 0.15)
-            pmos = blocks["switch_pmos_cgg_f"] * nmos_width * mismatch["sky130_fd_pr__pfet_01v8_lvt"] / math.sqrt(pmos_width * 0.35)
-            one_side = math.sqrt(2 * (nmos**2 + pmos**2)) / 2
-            return math.sqrt(2) * one_side
-
         section_offset = {"vos1": sigma["ota"], "vos2": sigma["fast"],
-                          "qinj1": injection(width["wt12"]), "qinj2": injection(width["wt34"])}
+                          "qinj1": injection_sigma(blocks, mismatch, width["wt12"]),
+                          "qinj2": injection_sigma(blocks, mismatch, width["wt34"])}
 
         built.append(Section(c1=caps["c1"], c2=caps["c2"], ca=caps["ca"], c3=caps["c3"], c4=caps["c4"],
                              cb=caps["cb"], cp1=cp1, cp2=cp2, a1=first["gain"], a2=second["gain"],

@@ -66,10 +66,6 @@ class Section:
         sample_new = y_new + n2 * (self.cb + self.cp2) / (self.cb + self.c4)
         return v1_new, y_new, sample_new
 
-    def k(self):
-        """K1 to K4 of the ideal section with these capacitors."""
-        return self.c1 / self.ca, self.c2 / self.ca, self.c3 / self.cb, self.c4 / self.cb
-
 
 class Filter:
     """The cascade of sections as a linear state-space system x' = A x + B w + offset, whose output is

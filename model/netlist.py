@@ -115,7 +115,7 @@ def capacitors(section, banks):
 
     def entry(a, b):
         key = frozenset((a.lower(), b.lower()))
-        return found.setdefault(key, {"units": [], "farad": 0.0, "nets": (a.lower(), b.lower())})
+        return found.setdefault(key, {"units": [], "farad": 0.0})
 
     for line in section["body"]:
         words = line.split()

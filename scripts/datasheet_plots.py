@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 import dc  # noqa: E402
 import thd  # noqa: E402
 import wakeup  # noqa: E402
-from measure import MeasureError, clock_falls, crossings, differential, mid_level, read_data  # noqa: E402
+from measure import MeasureError, clock_falls, crossings, differential, mid_level, printed_figures, read_data  # noqa: E402
 
 PLOTS = ("wakeup", "thd", "mismatch")
 NAMES = {"wakeup": "wakeup.png", "thd": "thd_spectrum.png", "mismatch": "mismatch_histograms.png"}
@@ -114,13 +114,9 @@ def draw_wakeup(curve, source, path):
 # THD spectrum
 
 def spectrum_dbc(data):
-    """Output spectrum in dBc up to half the sample rate, over the same two tone periods as the thd post."""
-    times = clock_falls(data)
-    times = times[(times >= thd.RECORD_START) & (times < thd.RECORD_STOP)]
-    output = differential(data, "voutp", "voutn", times)
-    count = output.size
-    power = np.abs(np.fft.rfft(output)) ** 2
-    power[1 : (count + 1) // 2] *= 2
+    """Output spectrum in dBc up to half the sample rate, over the thd post's own record."""
+    times, power = thd.record_spectrum(data)
+    count = times.size
 
     rate = 1 / float(np.median(np.diff(times)))
     frequency = np.arange(power.size) * rate / count
@@ -131,24 +127,12 @@ def spectrum_dbc(data):
     # a bin with no power at all is drawn at the floor
     level = 10 * np.log10(np.maximum(power / fundamental, 10 ** (FLOOR_DBC / 10)))
     harmonic = np.arange(power.size) % thd.PERIODS == 0
-    harmonics = power[2 * thd.PERIODS : count // 2 + 1 : thd.PERIODS].sum()
-    return {
-        "frequency": frequency[1:],
-        "level": level[1:],
-        "harmonic": harmonic[1:],
-        "thd_dbc": 10 * math.log10(harmonics / fundamental) if harmonics > 0 else -math.inf,
-    }
+    return {"frequency": frequency[1:], "level": level[1:], "harmonic": harmonic[1:]}
 
 
 def thd_spectrum(folder):
     data = read_data(folder / "thd.dat", thd.COLUMNS)
-    figure = thd.harmonic_distortion(data)
-    spectrum = spectrum_dbc(data)
-    if abs(spectrum["thd_dbc"] - figure) > 1e-6:
-        raise MeasureError(
-            f"the spectrum's harmonics sum to {spectrum['thd_dbc']:.4f} dBc, not the post's {figure:.4f} dBc"
-        )
-    return spectrum
+    return {**spectrum_dbc(data), "thd_dbc": thd.harmonic_distortion(data)}
 
 
 def draw_thd(spectrum, source, path):
@@ -175,20 +159,12 @@ def draw_thd(spectrum, source, path):
 
 # mismatch
 
-def printed_figures(path):
+def post_figures(path):
     try:
-        lines = path.read_text().splitlines()
+        text = path.read_text()
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror or error}") from error
-    figures = {}
-    for line in lines:
-        name, equals, value = line.partition(" = ")
-        if equals:
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError as error:
-                raise MeasureError(f"{path}: {error}") from error
-    return figures
+    return printed_figures(text, path)
 
 
 def statistic_rows(path, row):
@@ -236,7 +212,7 @@ def mismatch_samples(run, corner):
             figures = dc.measure(sample)
         except MeasureError as error:
             raise MeasureError(f"{sample.name}: {error}") from error
-        printed = printed_figures(sample / "post.log")
+        printed = post_figures(sample / "post.log")
         for name in ("offset_mv", "gain_db"):
             if name not in printed:
                 raise MeasureError(f"{sample / 'post.log'}: no {name}")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from response_sweep import read_figures as read_post
+from response_sweep import MeasureError, read_figures
 
 FIGURES = (("gain_db", "dB", 5), ("offset_mv", "mV", 3), ("dc_drift_pct", "%", 4))
 SAMPLE = re.compile(r"_sample_(\d+)$")
@@ -23,12 +23,16 @@ def main():
 
     bench = args.out / "spec" / args.bench
     samples = {}
-    for run in bench.glob(f"{args.corner}_sample_*"):
-        samples[int(SAMPLE.search(run.name).group(1))] = read_post(run)
+    try:
+        for run in bench.glob(f"{args.corner}_sample_*"):
+            samples[int(SAMPLE.search(run.name).group(1))] = read_figures(run)
+        nominal = read_figures(bench / args.corner)
+    except MeasureError as error:
+        print(error, file=sys.stderr)
+        return 1
     if not samples:
         print(f"{bench}: no sample folders at {args.corner}", file=sys.stderr)
         return 1
-    nominal = read_post(bench / args.corner)
 
     print(f"{len(samples)} samples at {args.corner}, sigma with n - 1")
     header = ("figure", "nominal", "mean", "sigma", "mean - 3 sigma", "mean + 3 sigma", "least", "greatest")

@@ -11,6 +11,10 @@ from pathlib import Path
 import zdesign
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+
+from measure import MeasureError, printed_figures  # noqa: E402
+
 TEMPLATE = ROOT / "benches" / "response.sp"
 CONFIGURATION = "response_sweep.toml"
 AMPLITUDE = 0.6
@@ -122,20 +126,11 @@ def design_db(tone):
 
 
 def read_figures(run):
-    """Figures that a post printed in one run folder, as 'name = value' lines."""
-    figures = {}
-    try:
-        lines = (run / "post.log").read_text().splitlines()
-    except OSError:
-        return figures
-    for line in lines:
-        name, equals, value = line.partition(" = ")
-        if equals:
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError:
-                pass
-    return figures
+    """Figures that a post printed in one run folder, none if it printed nothing."""
+    path = run / "post.log"
+    if not path.exists():
+        return {}
+    return printed_figures(path.read_text(), path)
 
 
 def table(out, tones, corner="tt"):
@@ -145,7 +140,11 @@ def table(out, tones, corner="tt"):
     missing = 0
     for tone in tones:
         design = design_db(tone)
-        figures = read_figures(out / "spec" / bench_name(tone) / corner)
+        try:
+            figures = read_figures(out / "spec" / bench_name(tone) / corner)
+        except MeasureError as error:
+            print(error, file=sys.stderr)
+            figures = {}
         if "gain_db" not in figures or "residual_db" not in figures:
             rows.append((label(tone), "no figure", f"{design:.3f}", "", ""))
             missing += 1

@@ -13,13 +13,16 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model.netlist import NetlistError, number  # noqa: E402
+
 SUPPLY_PINS = {"VPWR": "vddd", "VPB": "vddd", "VGND": "vss", "VNB": "vss"}
 
 # diffusion length beyond the gate, as in the project's schematics (um)
 DIFFUSION = 0.29
 # wire estimate of a net between cells: a few tens of um of local metal in a block of about 30 cells
 WIRE_FF = 1.0
-UNIT_SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3}
 CONSTANT_NETS = {"0": "vss", "1": "vddd"}
 
 
@@ -49,13 +52,10 @@ def read_cells(spice_path):
 
 
 def spice_number(text, where):
-    """A SPICE number with an optional u, n or m suffix."""
-    match = re.fullmatch(r"([-+0-9.eE]+)([unm]?)", text)
-    if not match:
-        raise SystemExit(f"{where}: cannot read the number {text!r}")
+    """A SPICE number with its scale suffix."""
     try:
-        return float(match.group(1)) * UNIT_SCALE[match.group(2)]
-    except ValueError:
+        return number(text)
+    except NetlistError:
         raise SystemExit(f"{where}: cannot read the number {text!r}") from None
 
 

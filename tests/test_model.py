@@ -7,9 +7,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
+sys.path[:0] = [str(ROOT), str(ROOT / "scripts"), str(ROOT / "benches" / "post")]
 
 import zdesign  # noqa: E402
+from measure import MeasureError, printed_figures  # noqa: E402
 from model import build  # noqa: E402
 from model.filter import Filter, Section  # noqa: E402
 from model.netlist import NetlistError, subcircuits  # noqa: E402
@@ -78,6 +79,7 @@ def test_halving_the_gain_doubles_the_gain_error():
 
 BLOCKS = {
     "switch_ron_ohm": 2000.0, "switch_nmos_cgg_f": 0.8e-15, "switch_pmos_cgg_f": 9e-15, "mim_unit_f": UNIT,
+    "switch_nmos_w_um": 1.0, "switch_nmos_l_um": 0.15, "switch_pmos_w_um": 3.6, "switch_pmos_l_um": 0.35,
     "ota_dc_gain_db": 200.0, "fast_dc_gain_db": 200.0, "ota_gm_s": 1e-3, "fast_gm_s": 1e-3,
     "ota_slew_a": 1.0, "fast_slew_a": 1.0, "ota_pair_c_f": 0.0, "fast_pair_c_f": 0.0,
     "ota_sens_xa": 1.0, "fast_sens_xb": 1.0,
@@ -160,35 +162,39 @@ def test_ktc_noise_of_a_lone_charge():
 
 # block results that are missing or garbled
 
+def block_figures(text):
+    return build.check_figures(printed_figures(text, "model_blocks.log"))
+
+
 def test_missing_block_result_fails():
     text = (CASES / "model_blocks.log").read_text()
-    assert build.read_figures(text)["ota_gm_s"] == pytest.approx(1.57083e-3)
+    assert block_figures(text)["ota_gm_s"] == pytest.approx(1.57083e-3)
     with pytest.raises(build.ModelError, match="missing: ota_gm_s"):
-        build.read_figures(text.replace("ota_gm_s = 0.00157083\n", ""))
+        block_figures(text.replace("ota_gm_s = 0.00157083\n", ""))
 
 
 def test_garbled_block_result_fails():
     text = (CASES / "model_blocks.log").read_text()
-    with pytest.raises(build.ModelError, match="not a number"):
-        build.read_figures(text.replace("fast_gm_s = 0.00254088", "fast_gm_s = 0.0025x4088"))
-    with pytest.raises(build.ModelError, match="not finite"):
-        build.read_figures(text.replace("ota_slew_a = 7.72815E-05", "ota_slew_a = nan"))
-    with pytest.raises(build.ModelError, match="twice"):
-        build.read_figures(text + "mim_unit_f = 2.1e-13\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        block_figures(text.replace("fast_gm_s = 0.00254088", "fast_gm_s = 0.0025x4088"))
+    with pytest.raises(MeasureError, match="not finite"):
+        block_figures(text.replace("ota_slew_a = 7.72815E-05", "ota_slew_a = nan"))
+    with pytest.raises(MeasureError, match="twice"):
+        block_figures(text + "mim_unit_f = 2.1e-13\n")
 
 
-def test_garbled_noise_record_fails(tmp_path):
-    gain = tmp_path / "gain.dat"
-    noise = tmp_path / "noise.dat"
-    gain.write_text(" frequency gain_ota_mag gain_fast_mag\n 1e3 100 100\n 1e6 10 10\n")
-    noise.write_text(" frequency ota_onoise\n 1e3 1e-6\n 1e6 1e-7\n")
-    frequencies, density = build.input_noise(gain, noise, "ota_onoise")
+def test_input_noise_referred_by_the_gain():
+    frequency = np.array([1e3, 1e6])
+    gain = np.array([100.0, 10.0])
+    _, density = build.input_noise(frequency, gain, frequency, np.array([1e-6, 1e-7]))
+    assert density == pytest.approx([1e-16, 1e-16])
+    # the gain is interpolated on log axes between its points
+    _, density = build.input_noise(frequency, gain, np.array([10**4.5]), np.array([10**-6.5]))
     assert density[0] == pytest.approx(1e-16)
-    noise.write_text(" frequency ota_onoise\n 1e3 1e-6\n 1e6 x\n")
-    with pytest.raises(build.ModelError):
-        build.input_noise(gain, noise, "ota_onoise")
-    with pytest.raises(build.ModelError):
-        build.input_noise(gain, tmp_path / "absent.dat", "ota_onoise")
+    with pytest.raises(build.ModelError, match="beyond"):
+        build.input_noise(frequency, gain, np.array([1e7]), np.array([1e-7]))
+    with pytest.raises(build.ModelError, match="zero"):
+        build.input_noise(frequency, np.array([100.0, 0.0]), frequency, np.array([1e-6, 1e-7]))
 
 
 # capacitors from the netlists

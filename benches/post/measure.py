@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -56,6 +57,29 @@ def read_data(path, columns, minimum_rows=2):
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time goes backwards")
     return {name: table[:, names.index(name)] for name in columns}
+
+
+def printed_figures(text, source):
+    """Figures printed as 'name = value' lines, by a post or by a deck's echo and meas lines.
+
+    A name printed twice, or a value that is not a finite number, fails.
+    """
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = re.fullmatch(r"\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*", line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            figure = float(value)
+        except ValueError:
+            raise MeasureError(f"{source}:{number}: {name} is not a number: {value!r}") from None
+        if not math.isfinite(figure):
+            raise MeasureError(f"{source}:{number}: {name} is not finite")
+        if name in figures:
+            raise MeasureError(f"{source}:{number}: {name} is printed twice")
+        figures[name] = figure
+    return figures
 
 
 def crossings(time, signal, level, direction):

@@ -12,13 +12,15 @@ TONE = 500e3
 RECORD_START = 5e-6
 
 
-def amplitude(times, signal):
-    phase = 2 * math.pi * TONE * times
+def fit(times, signal, tone=TONE):
+    """Amplitude of a tone of known frequency, and the rms of what a fit of it and DC leaves."""
+    phase = 2 * math.pi * tone * times
     basis = np.column_stack([np.ones_like(times), np.cos(phase), np.sin(phase)])
     coefficients, _, rank, _ = np.linalg.lstsq(basis, signal, rcond=None)
     if rank < 3:
         raise MeasureError("tone fit is singular")
-    return math.hypot(coefficients[1], coefficients[2])
+    residual = signal - basis @ coefficients
+    return math.hypot(coefficients[1], coefficients[2]), float(np.sqrt(np.mean(residual**2)))
 
 
 def measure(directory):
@@ -39,8 +41,8 @@ def measure(directory):
     if times.size < 8:
         raise MeasureError(f"{times.size} samples in the record")
 
-    output = amplitude(times, differential(data, "voutp", "voutn", times))
-    source = amplitude(times, differential(data, "vinp", "vinn", times))
+    output, _ = fit(times, differential(data, "voutp", "voutn", times))
+    source, _ = fit(times, differential(data, "vinp", "vinn", times))
     if source == 0:
         raise MeasureError("input tone is absent")
     return {"gain_500k_db": decibels(output / source, "gain at 500 kHz")}

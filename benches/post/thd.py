@@ -14,7 +14,8 @@ RECORD_STOP = 19e-6
 PERIODS = 2
 
 
-def harmonic_distortion(data):
+def record_spectrum(data):
+    """Sample times of the coherent two-period record and the output's one-sided power spectrum over it."""
     times = clock_falls(data)
     times = times[(times >= RECORD_START) & (times < RECORD_STOP)]
     if times.size < 2:
@@ -28,6 +29,12 @@ def harmonic_distortion(data):
     count = output.size
     spectrum = np.abs(np.fft.rfft(output)) ** 2
     spectrum[1 : (count + 1) // 2] *= 2  # one-sided, Nyquist bin once
+    return times, spectrum
+
+
+def harmonic_distortion(data):
+    times, spectrum = record_spectrum(data)
+    count = times.size
 
     # Every harmonic, aliased or not, lands on a multiple of the fundamental's bin.
     fundamental = spectrum[PERIODS]

@@ -7,20 +7,10 @@ import math
 import numpy as np
 
 from measure import MeasureError, clock_falls, decibels, differential, read_data, report
+from response import fit
 
 COLUMNS = ("time", "clk", "vinp", "vinn", "voutp", "voutn")
 RECORD_START = 5e-6
-
-
-def fit(times, signal, tone):
-    """Amplitude of the tone and the rms of what the fit leaves (DC, cosine and sine of known frequency)."""
-    phase = 2 * math.pi * tone * times
-    basis = np.column_stack([np.ones_like(times), np.cos(phase), np.sin(phase)])
-    coefficients, _, rank, _ = np.linalg.lstsq(basis, signal, rcond=None)
-    if rank < 3:
-        raise MeasureError("tone fit is singular")
-    residual = signal - basis @ coefficients
-    return math.hypot(coefficients[1], coefficients[2]), float(np.sqrt(np.mean(residual**2)))
 
 
 def measure(directory, tone, coherent):

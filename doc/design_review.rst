@@ -411,7 +411,10 @@ the measurements behind each choice are in ``doc/corners.rst``.
        before), ``ota_fast`` a small one. 1 mV at biquad1's first OTA gives 2.13 mV at the output and at
        its second 0.01 mV. The output offset's mean and 3 sigma reach -9.9 mV at ss_cold and -9.5 mV at
        ff_hot (24 samples each, V2), over the 8 mV aim: its sigma of 3.0 to 3.1 mV is larger than the
-       2.1 mV that 2 sqrt 2 times the first OTAs' input offset gives, and the rest was not traced.
+       2.1 mV that 2 sqrt 2 times the first OTAs' input pairs give. The model traced the rest
+       (``doc/model.rst``): with every transistor's sensitivity, the first OTA's input offset is 1.04 mV,
+       0.54 mV from the pair, 0.70 mV from the PMOS folding sources and 0.54 mV from the NMOS sinks,
+       and the output's sigma 3.0 mV.
      - ``offset`` under mismatch in CI (20 samples at tt) and the 24-sample runs at ss_cold and ff_hot
        (V2).
    * - G1

@@ -108,7 +108,7 @@ Results
 
 ``signoff sim signoff/pohlowpass.toml model --corner C --samples 0`` at each corner, whole filter with
 biquad1 extracted, on the tree of commit b056ec1 (about 2.3 minutes a corner, of which 2 minutes are
-the tone). The CI run of 32d6e02 gave the same figures for both rows at every corner.
+the tone). The CI runs of 32d6e02 and 74f0aa4 gave the same figures for both rows at every corner.
 
 .. list-table::
    :header-rows: 1

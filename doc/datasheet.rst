@@ -43,12 +43,13 @@ Pins
      - filter input
    * - voutp, voutn
      - out
-     - common mode at vcm, up to 1 pF per side
-     - filter output, valid from 10 ns after the rising edge of clk until 3 ns after its falling edge
+     - common mode below vcm by a few tens of millivolts, set by the OTAs' common-mode feedback; up to
+       1 pF per side
+     - filter output; sample it on the falling edge of clk
    * - vcm
      - out
-     - vdda/2, no DC load
-     - common-mode reference for the stage ahead
+     - vdda/2 on average, with a ripple at the clock rate in operation; no DC load
+     - the filter's own common-mode reference; a stage ahead that uses it sees the ripple
    * - clk
      - in
      - 10 MHz, 45 to 55% duty, vddd levels
@@ -84,11 +85,12 @@ was not simulated).
 Operation
 ---------
 
-The filter samples its input once a clock period. The output moves while clk is low and is held
-while clk is high, so the stage that follows should sample it on the falling edge of clk, with up to
-3 ns of delay allowed. A sampled output has no hold step between samples, so the frequency response
-below is the filter's own, with the periodic images of a sampled system above 5 MHz. Signals near
-multiples of 10 MHz alias into the passband, as for any sampled filter.
+The filter samples its input once a clock period. The output moves while clk is low and settles
+while clk is high. The output moves again within a few nanoseconds after the falling edge of clk, when
+p1 falls, so the stage that follows must sample on that edge with no added delay. A sampled output
+has no hold step between samples, so the frequency response below is the filter's own, with the
+periodic images of a sampled system above 5 MHz. Signals near multiples of 10 MHz alias into the
+passband, as for any sampled filter.
 
 Pulling pd high stops the clock at its first gate, turns off the bias, the common-mode reference and
 the four OTAs, and closes the integrators' reset switches, which leaves a few nA at tt and 0.09 uA

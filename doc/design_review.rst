@@ -241,7 +241,7 @@ Each case below is a failing case that the review could show.
      - The switched capacitors pull vcm by 11 to 25 mV in the vcmgen bench.
      - minor
      - Not changed. The pull comes from the bench's fixed signal sources, whose level sits at vdda/2
-       while vcm moves. In the filter the sampled nodes follow vcm under the CMFB.
+       while vcm moves.
      - Listed in ``signoff/pending`` (``vcm_pull``) until a whole-filter run prints vcm.
    * - C12
      - The tail Vds was checked only above vcm, while the NMOS pair is tighter below.
@@ -277,6 +277,12 @@ Each case below is a failing case that the review could show.
        cells. The clock-edge breakpoints are still needed: without them the cells with junction areas
        miscounted as before.
      - ``tests/test_netlist.py``; the sequencer, wakeup, thd and pd rows.
+   * - C17
+     - The pin tables gave the output a valid window and a common mode at vcm, and vcm a settled
+       vdda/2; the whole filter holds none.
+     - moderate
+     - The tables, Operation and Limitations say what it holds.
+     - ``vcm_pull`` in ``signoff/pending``.
 
 Layout
 ------

@@ -183,8 +183,8 @@ Keys in that file without a colon are the project's own open items, which signof
 | pin | direction | range | function |
 |---|---|---|---|
 | vinp, vinn | in | common mode within vcm +-50 mV, 1.2 Vpp differential full scale | filter input |
-| voutp, voutn | out | common mode at vcm, up to 1 pF per side | filter output, valid from 10 ns after the rising edge of clk until 3 ns after the falling edge; sample it on the falling edge |
-| vcm | out | vdda/2, no DC load | common-mode reference for the stage ahead |
+| voutp, voutn | out | common mode below vcm by a few tens of millivolts, set by the OTAs' common-mode feedback; up to 1 pF per side | filter output; sample it on the falling edge of clk |
+| vcm | out | vdda/2 on average, with a ripple at the clock rate in operation; no DC load | the filter's own common-mode reference; a stage ahead that uses it sees the ripple |
 | clk | in | 10 MHz, 45 to 55% duty, vddd levels | sampling clock |
 | pd | in | vddd levels, asynchronous | power-down, active high; held high while the supplies ramp |
 | hold[4:0] | in | static, 20 to 31 | integrator reset time in clock cycles after power-down release |
@@ -203,12 +203,10 @@ row of its own (`doc/corners.rst`). vddd below vdda was not simulated.
 The clock generator makes two non-overlapping phases from clk: p1 while clk is high and p2 while clk
 is low, each with an advanced copy (p1a, p2a) that turns the top-plate switches off about 1.5 ns earlier.
 Every sampling capacitor is charged on one phase and dumps its charge on the other. The output
-integrator of each biquad transfers charge during p2, so the output moves while clk is low and is held
-while clk is high. In the response bench run at tt, ss_cold and ff_hot while designing (from the
-schematic, the clk pin driven with 1 ns edges), the output stayed within 0.1 mV of its held value from
-9 ns after the rising edge of clk (ss_cold) until 3.8 ns after the falling edge (ff_hot). A following
-stage should therefore sample on the falling edge of clk, and may add up to 3 ns of clock delay. The
-testbenches sample the output at the falling edge of the clk pin.
+integrator of each biquad transfers charge during p2, so the output moves while clk is low and settles
+while clk is high. The output moves again within a few nanoseconds after the falling edge of clk, when
+p1 falls, so the stage that follows must sample on that edge with no added delay. The testbenches
+sample the output at the falling edge of the clk pin.
 
 Each section is the low-pass biquad of the master's thesis "A High Bandwidth Switched-capacitor
 Low-pass Filter and Built-in-self-test Circuit" (section 3.2.2, Figure 3.28), with
@@ -238,9 +236,9 @@ self-test is not built, and `signoff/pending` lists it.
 
 vcm comes from a plain resistor divider of about 25 uA. In the vcmgen bench, whose sampled nodes are
 fixed sources at vdda/2 +-0.3 V, the switches pull vcm away from vdda/2 by 11 mV at tt and 25 mV at
-ff_hot, with spikes at the phase edges that settle within the phase. The filter's rows are met with
-this error, which moves only the common mode, but a stage that uses vcm as its own reference sees it.
-No whole-filter run prints vcm yet.
+ff_hot. In the whole filter vcm takes a different level in each phase, a square wave at the clock rate,
+largest at fast and hot. The filter's rows are met with this error, which moves only the common mode,
+but a stage that uses vcm as its own reference sees it.
 
 The design set itself aims beyond the specification's limits when it split the OTAs, and misses four
 of them, each listed in `signoff/pending` with its figure. THD at ss_cold on the extracted biquad1 is

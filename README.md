@@ -102,7 +102,10 @@ vcm settled in 0.59 us.
 The CI run of 74f0aa4 took 1357 s (22.6 minutes) of wall time and 7188 s of user and 66 s of system
 time, 120.9 core-minutes, on an 8-core machine of this kind with nothing else running, six of the
 filter's simulations and one of the crossings' at once (`.ci/run` prints the figures). That leaves 29.1
-of the 150 core-minutes that CI is allowed. The model bench (about 2.3 minutes a corner) and the two
+of the 150 core-minutes that CI is allowed. The CI run of 4594e11, which changed documents only, gave
+the same verdicts but took 1796 s of wall time and 9791 s of user and 80 s of system time, 164.5
+core-minutes, 14.5 over the 150, on a machine of this kind where the model bench alone then took 2.6
+minutes at tt and the three faults 258 s. The model bench (about 2.3 minutes a corner) and the two
 circuit faults (the response bench and the stability bench at three corners each, 204 s of the run
 for all three faults in the run of 6fe282c) came on top of the 116.9 to 121.3 core-minutes of the runs of acdfda9 and 7917678
 before them; the runs of 32d6e02 and 6fe282c took 124.3 and 120.3 core-minutes. The two OTAs had first brought CI to 139.5 core-minutes (CI run of 3c62f94); splitting the

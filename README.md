@@ -35,9 +35,10 @@ and ff_hot (ff, 1.89 V, 125 C), or over 20 mismatch samples at tt where a row sa
 column says what was simulated: "extracted" is the whole filter with biquad1 from its extraction
 (fingers merged, `doc/layout.rst`) and every other block from its schematic, "schematic" is a block bench
 on schematics only. The sequencer's logic rows come from Icarus runs of its RTL and from its routed block
-(`doc/sequencer.rst`). They come from the CI run of commit 74f0aa4 on 2026-12-25 (`.ci/run` in a
+(`doc/sequencer.rst`). They come from the CI run of commit a865444 on 2026-12-25 (`.ci/run` in a
 fresh clone with an empty HOME, which runs `signoff run` on each configuration and leaves
-`build/signoff/NAME/spec/table.md`); every figure that the earlier runs of 7917678, 32d6e02 and 6fe282c also gave was the same.
+`build/signoff/NAME/spec/table.md`); its values.csv was identical to that of the run of 4594e11, and
+every figure of the table below reads the same, at its rounding, as in the run of 74f0aa4.
 That run ended SIGNOFF PASS for the filter, the crossings and biquad1: every row of the specification
 and of the project was met, the stretch row of dynamic range excepted, which gates nothing, and the four
 planted faults were caught. The PASS covers what the configurations hold. The self-test is not built
@@ -99,13 +100,12 @@ swing per side and 5.7 and 3.6 uA or more in every cascode when fully steered; t
 gate 490 ohm at most, the clock generator 1.76 ns of non-overlap and 1.20 ns of advance at ff_hot, and
 vcm settled in 0.59 us.
 
-The CI run of 74f0aa4 took 1357 s (22.6 minutes) of wall time and 7188 s of user and 66 s of system
-time, 120.9 core-minutes, on an 8-core machine of this kind with nothing else running, six of the
-filter's simulations and one of the crossings' at once (`.ci/run` prints the figures). That leaves 29.1
-of the 150 core-minutes that CI is allowed. The CI run of 4594e11, which changed documents only, gave
-the same verdicts but took 1796 s of wall time and 9791 s of user and 80 s of system time, 164.5
-core-minutes, 14.5 over the 150, on a machine of this kind where the model bench alone then took 2.6
-minutes at tt and the three faults 258 s. The model bench (about 2.3 minutes a corner) and the two
+The CI run of a865444 took 1746 s (29.1 minutes) of wall time and 9434 s of user and 74 s of system
+time, 158.5 core-minutes, on an 8-core machine of this kind with nothing else running, six of the
+filter's simulations and one of the crossings' at once (`.ci/run` prints the figures). That is 8.5
+core-minutes over the 150 that CI is allowed; the run of 4594e11 took 164.5. Both ran the same
+simulations that took 120.9 core-minutes in the run of 74f0aa4, on a machine where the model bench
+alone took 2.6 minutes at tt against about 2.3 before; CI's core time has not been cut since. The model bench (about 2.3 minutes a corner) and the two
 circuit faults (the response bench and the stability bench at three corners each, 204 s of the run
 for all three faults in the run of 6fe282c) came on top of the 116.9 to 121.3 core-minutes of the runs of acdfda9 and 7917678
 before them; the runs of 32d6e02 and 6fe282c took 124.3 and 120.3 core-minutes. The two OTAs had first brought CI to 139.5 core-minutes (CI run of 3c62f94); splitting the
